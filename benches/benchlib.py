@@ -1,0 +1,127 @@
+# ==============================================================================
+# benchlib.py : shared steps of the cal and tx command benches
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+setcs sourcepath = ( $sourcepath '%s' )
+""" % ROOT
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+            "SIGNOFF_VDD", "SIGNOFF_IBIAS_UA")
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: %s unset" % ", ".join(missing))
+    return {name[8:].lower(): os.environ[name] for name in need}
+
+
+def write_deck(settings, body, name, params=None):
+    """Deck = corner header, leaf netlists, the macro, fixture, then the bench body."""
+    lines = ["* %s at %s" % (name, settings["corner"]),
+             ".include %s" % settings["header"],
+             ".include %s" % settings["netlist"],
+             ".include %s/spice/blep_tx.spice" % ROOT,
+             ".include %s/benches/fixture.spice" % ROOT]
+    for key, value in (params or {}).items():
+        lines.append(".param %s=%s" % (key, value))
+    with open(os.path.join(ROOT, "benches", body)) as source:
+        text = source.read().split("\n", 1)[1]
+    for key, value in (params or {}).items():
+        text = re.sub(r"^\.param %s=.*$" % key, "* %s set above" % key, text, flags=re.M)
+    path = os.path.join(settings["dir"], name + ".sp")
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n" + text)
+    return path
+
+
+def run_ngspice(settings, deck, minutes=15):
+    workdir = settings["dir"]
+    with open(os.path.join(workdir, ".spiceinit"), "w") as init:
+        init.write(SPICEINIT)
+    log = deck[:-3] + ".log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True,
+                              text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError("ngspice timed out on %s" % deck)
+    text = done.stdout + done.stderr
+    with open(log, "w") as out:
+        out.write(text)
+    errors = [line for line in text.splitlines() if re.match(r"\s*Error\b", line)]
+    if done.returncode != 0 or errors:
+        raise BenchError("ngspice failed on %s: %s" % (deck, (errors or ["exit %d" % done.returncode])[0]))
+    return text
+
+
+def points(text):
+    """Rows echoed as 'point name = value name = value ...'."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("point "):
+            pairs = re.findall(r"(\w+) = (\S*)", line)
+            row = {}
+            for key, value in pairs:
+                try:
+                    row[key] = float(value)
+                except ValueError:
+                    raise BenchError("unreadable value in: %s" % line)
+            rows.append(row)
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Code sweep and search
+# ------------------------------------------------------------------------------
+
+def sweep(settings):
+    """Continuous ring frequency at every code, in GHz."""
+    deck = write_deck(settings, "sweep.sp", "sweep")
+    rows = points(run_ngspice(settings, deck))
+    table = {}
+    for row in rows:
+        frequency = row.get("f_ghz")
+        if frequency is None or not math.isfinite(frequency) or frequency <= 0:
+            raise BenchError("code %s has no frequency" % row.get("code"))
+        table[int(row["code"])] = frequency
+    if sorted(table) != list(range(32)):
+        raise BenchError("sweep gave %d of 32 codes" % len(table))
+    path = os.path.join(settings["dir"], "table.txt")
+    with open(path, "w") as out:
+        out.write("# code  f_ghz (blep_tx in calibration mode, %s)\n" % settings["corner"])
+        for code in range(32):
+            out.write("%2d %.5f\n" % (code, table[code]))
+    return [table[code] for code in range(32)], path
+
+
+def largest_step_pct(frequencies):
+    return max(abs(high - low) / min(high, low) * 100.0
+               for low, high in zip(frequencies, frequencies[1:]))
+
+
+def pick_code(table_path):
+    done = subprocess.run(["bash", os.path.join(ROOT, "tb", "pick_code.sh"), table_path],
+                          cwd=ROOT, capture_output=True, text=True)
+    found = re.search(r"^code = (\d+)$", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        raise BenchError("search failed: %s" % (done.stderr.strip() or done.stdout.strip()))
+    return int(found.group(1))
+
+
+def figure(name, value, digits=4):
+    print("%s = %.*g" % (name, digits, value))
+    sys.stdout.flush()

@@ -1,0 +1,65 @@
+* sweep.sp : blep_tx in calibration mode, every code
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply, reference and loads
+* ------------------------------------------------------------------------------
+Vsup  vsup 0 {vdd}
+Lsup  vsup vfeed 1n
+Rsup  vfeed vdd_macro 0.5
+Iref  vsup ibias {ibias_ua*1u}
+Rload txp txn 50
+Xdiv  div vsup 0 dff_load
+
+Xtx vdd_macro 0 en ibias cal code0 code1 code2 code3 code4 sym data div txp txn blep_tx
+
+* ------------------------------------------------------------------------------
+* Inputs, each through an inverter from a 100 ps source
+* ------------------------------------------------------------------------------
+Ven   en_s   0 0
+Vcal  cal_s  0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+Vsym  sym_s  0 {vdd}
+Vdata data_s 0 {vdd}
+Vc0   c0_s   0 {vdd}
+Vc1   c1_s   0 {vdd}
+Vc2   c2_s   0 {vdd}
+Vc3   c3_s   0 {vdd}
+Vc4   c4_s   0 {vdd}
+Xien   en_s   en    vsup 0 bench_inv
+Xical  cal_s  cal   vsup 0 bench_inv
+Xisym  sym_s  sym   vsup 0 bench_inv
+Xidata data_s data  vsup 0 bench_inv
+Xic0   c0_s   code0 vsup 0 bench_inv
+Xic1   c1_s   code1 vsup 0 bench_inv
+Xic2   c2_s   code2 vsup 0 bench_inv
+Xic3   c3_s   code3 vsup 0 bench_inv
+Xic4   c4_s   code4 vsup 0 bench_inv
+
+* ------------------------------------------------------------------------------
+* Sweep: code bits set on the sources, ring frequency over 10 cycles once settled
+* ------------------------------------------------------------------------------
+.options klu
+.control
+set num_threads=1
+save v(xtx.p2) v(xtx.n2)
+let supply = @vsup[dc]
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let level = supply * (1 - ($k - 2 * floor($k / 2)))
+  alter vc0 dc = $&level
+  let level = supply * (1 - (floor($k / 2) - 2 * floor($k / 4)))
+  alter vc1 dc = $&level
+  let level = supply * (1 - (floor($k / 4) - 2 * floor($k / 8)))
+  alter vc2 dc = $&level
+  let level = supply * (1 - (floor($k / 8) - 2 * floor($k / 16)))
+  alter vc3 dc = $&level
+  let level = supply * (1 - (floor($k / 16) - 2 * floor($k / 32)))
+  alter vc4 dc = $&level
+  tran 5p 6n
+  meas tran first when v(xtx.p2)=v(xtx.n2) cross=12
+  meas tran last when v(xtx.p2)=v(xtx.n2) cross=32
+  let f_ghz = 10/(last-first)/1e9
+  echo "point code = $k f_ghz = $&f_ghz"
+  destroy all
+end
+.endc
+.end

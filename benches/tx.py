@@ -1,0 +1,159 @@
+# ==============================================================================
+# tx.py : blep_tx on transistors at the picked code
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benchlib import BenchError, corner, figure, largest_step_pct, pick_code, run_ngspice, sweep, write_deck
+from scripts import measure
+from scripts.waveform import read_wrdata
+
+PATTERN   = [1, 1, 0, 0, 1, 0, 1, 0]
+SLOW_SYM  = [10e-9 + 20e-9 * k for k in range(8)]
+FAST_SYM  = [170e-9 + 10e-9 * k for k in range(8)]
+RINGDOWN  = 1e-9
+PULSE     = 3.2e-9
+MIN_PEAK  = 0.05
+MIN_MATCH = 0.5
+
+
+def resample(t, v, t0, t1, step=1e-12):
+    grid = t0 + step * np.arange(int(round((t1 - t0) / step)))
+    return np.interp(grid, t, v)
+
+
+def bursts(wave, vdd, starts):
+    """Window, peak, carrier and output pulse of the burst after each symbol edge."""
+    t = wave.time
+    ring_en = wave["v(xtx.ring_en)"]
+    rises = measure.crossings(t, ring_en, vdd / 2, "rise")
+    falls = measure.crossings(t, ring_en, vdd / 2, "fall")
+    p2, n2 = wave["v(xtx.p2)"], wave["v(xtx.n2)"]
+    txp, txn = wave["v(txp)"], wave["v(txn)"]
+    edges = measure.crossings(t, p2 - n2)
+
+    results = []
+    for start, bit in zip(starts, PATTERN):
+        rise = rises[(rises > start) & (rises < start + 1e-9)]
+        if len(rise) != 1:
+            results.append({"bit": bit})
+            continue
+        rise = rise[0]
+        fall = falls[falls > rise][0]
+        results.append({
+            "bit": bit, "rise": rise, "fall": fall,
+            "pulse": resample(t, txp - txn, rise, rise + PULSE),
+            "peak": measure.peak_mv(t, txp, txn, rise, fall + RINGDOWN),
+            "carrier": measure.carrier_ghz(t, p2, n2, fall),
+            "settle": measure.settle_ns(t, p2, n2, rise, fall),
+            "crossings": int(np.sum((edges > rise) & (edges < fall))),
+        })
+    return results
+
+
+def judge(symbols, reference):
+    """Sign of each burst against the data-weighted mean pulse; None where no burst."""
+    for burst in symbols:
+        burst["sent"] = None
+        if "pulse" not in burst or burst["peak"] < MIN_PEAK * 1e3 or not np.any(reference):
+            continue
+        match = measure.correlation(burst["pulse"], reference)
+        if abs(match) >= MIN_MATCH:
+            burst["sent"] = 1 if match > 0 else 0
+
+
+def division_errors(wave, vdd):
+    """One error unless every div period holds exactly 32 ring cycles."""
+    t = wave.time
+    div_edges = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > 5e-9]
+    ring_edges = measure.crossings(t, wave["v(xtx.p1)"] - wave["v(xtx.n1)"], 0.0, "rise")
+    if len(div_edges) < 3:
+        print("division: %d div edges after 5 ns" % len(div_edges))
+        return 1
+    counts = [int(np.sum((ring_edges >= a) & (ring_edges < b))) for a, b in zip(div_edges, div_edges[1:])]
+    print("division: ring cycles per div period %s" % counts)
+    return 0 if all(count == 32 for count in counts) else 1
+
+
+def main():
+    settings = corner()
+    vdd = float(settings["vdd"])
+    typical = settings["corner"] == "tt"
+
+    frequencies, table = sweep(settings)
+    code = pick_code(table)
+    print("sweep: %.3f to %.3f GHz, largest step %.2f %%, code %d"
+          % (min(frequencies), max(frequencies), largest_step_pct(frequencies), code))
+
+    deck = write_deck(settings, "tx.sp", "tx", {"code": code})
+    if not typical:
+        with open(deck) as source:
+            text = source.read()
+        with open(deck, "w") as out:
+            out.write(text.replace("tran 5p 250n", "tran 5p 166n"))
+    run_ngspice(settings, deck, minutes=20)
+
+    wave = read_wrdata(os.path.join(settings["dir"], "tx_bursts.txt"))
+    symbols = bursts(wave, vdd, SLOW_SYM)
+    if typical:
+        fast = bursts(wave, vdd, FAST_SYM)
+    else:
+        fast = []
+
+    # The '1' pulse is the mean of the bursts, each taken with the sign of its bit. A macro
+    # that ignores its data gives a zero reference and fails every symbol.
+    shaped = [b for b in symbols if "pulse" in b]
+    if not shaped:
+        raise BenchError("no burst opened a window")
+    reference = sum((1 if b["bit"] else -1) * b["pulse"] for b in shaped)
+    judge(symbols + fast, reference)
+
+    errors = 0
+    for index, burst in enumerate(symbols + fast):
+        if burst["sent"] != burst["bit"]:
+            errors += 1
+        print("symbol %2d  bit %d  sent %s  %s" % (index, burst["bit"], burst["sent"],
+              "" if burst["sent"] is None else "window %.3f ns  peak %.1f mV  carrier %.4f GHz  settle %.3f ns"
+              % ((burst["fall"] - burst["rise"]) * 1e9, burst["peak"], burst["carrier"], burst["settle"])))
+    errors += division_errors(read_wrdata(os.path.join(settings["dir"], "tx_division.txt")), vdd)
+
+    judged = [burst for burst in symbols if "carrier" in burst]
+    if not judged:
+        raise BenchError("no burst to measure")
+    t = wave.time
+    out = wave["v(txp)"] - wave["v(txn)"]
+    ones = [b for b in judged if b["bit"] == 1]
+    zeros = [b for b in judged if b["bit"] == 0]
+    correlations = [measure.correlate_pulses((t, out, one["rise"], 3.2e-9), (t, out, zero["rise"], 3.2e-9))
+                    for one, zero in zip(ones, zeros)]
+    supply = wave["v(vsup)"]
+    current = -wave["i(vsense)"]
+    idle = [np.mean(current[(t > start - 6e-9) & (t < start - 1e-9)]) for start in SLOW_SYM[1:]]
+
+    carriers = [b["carrier"] for b in judged]
+    figure("carrier_ghz", max(carriers, key=lambda f: abs(f - 4.0)), 5)
+    figure("settle_ns", measure.worst([b["settle"] for b in judged], "higher"))
+    figure("peak_mv", measure.worst([b["peak"] for b in judged], "lower"))
+    figure("corr", measure.worst(correlations, "higher"))
+    figure("energy_pj", measure.energy_pj(t, supply, current, 5e-9, 165e-9, 8))
+    if typical:
+        figure("energy100_pj", measure.energy_pj(t, supply, current, 165e-9, 245e-9, 8))
+    figure("errors", errors, 3)
+    figure("window_ns", min((b["fall"] - b["rise"]) * 1e9 for b in judged))
+    figure("crossings", min(b["crossings"] for b in judged), 3)
+    figure("idle_ua", -max(idle, key=abs) * 1e6)
+    figure("code", code, 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print("tx: %s" % error, file=sys.stderr)
+        sys.exit(1)
