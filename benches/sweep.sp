@@ -54,7 +54,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vc3 dc = $&level
   let level = supply * (1 - (floor($k / 16) - 2 * floor($k / 32)))
   alter vc4 dc = $&level
-  tran 5p 6n
+  tran 5p 7n
   meas tran first when v(xtx.p2)=v(xtx.n2) cross=12
   meas tran last when v(xtx.p2)=v(xtx.n2) cross=32
   let f_ghz = 10/(last-first)/1e9

@@ -31,7 +31,8 @@ The findings are listed in the order of their severity.
      - Measure the exponent and the spread first, size the base from them, then hold the swing or
        make the bias track.
      - Current sweep of the ring with its mirror at four corners (ring_sweep.sp, design notes
-       section 2); cal range_low, range_high and step at every corner.
+       section 1); cal range_low, range_high and step at every corner. The spread now fits, but the
+       slow corners saturate near 3.6 GHz, so range_high stays open.
    * - R2
      - A code table taken from the unloaded core puts the burst near 3 GHz.
      - high
@@ -91,4 +92,6 @@ The findings are listed in the order of their severity.
      - The TSPC prescaler must divide at 1.1 x f(31), about 6.3 GHz at fast_cold.
      - open risk
      - First bench to show it.
-     - tx errors (division at code 31) at every corner; prescaler block bench (prescaler.sp).
+     - tx errors (division at code 31) at every corner. The prescaler block bench
+       (benches/blocks/prescaler.sp, sine input through 100 ohm, schematic) divides up to 4.6 GHz
+       at typical, short of 1.1 x f(31) = 4.9 GHz; the finding stays open.
