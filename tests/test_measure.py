@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import shutil
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -52,8 +54,11 @@ def write_case(folder, name, text):
 # Carrier frequency
 # ------------------------------------------------------------------------------
 
-def test_ngspice_tone_file():
-    wave = read_wrdata(CASES / "tone_4ghz.txt")
+def test_ngspice_tone_file(tmp_path):
+    # a real wrdata file, written by ngspice at test time
+    shutil.copy(CASES / "tone.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tone.sp"], cwd=tmp_path, check=True, capture_output=True)
+    wave = read_wrdata(tmp_path / "tone_4ghz.txt")
     assert wave.names == ["time", "v(xtx.p2)", "v(xtx.n2)"]
     t, vp, vn = wave.time, wave["v(xtx.p2)"], wave["v(xtx.n2)"]
     assert abs(measure.carrier_ghz(t, vp, vn, 3.2e-9) / 4.0 - 1) < 1e-3

@@ -1,6 +1,6 @@
 4 GHz differential tone for the measurement tests
 * ==============================================================================
-* tone.sp : generates tone_4ghz.txt, run as ngspice -b tone.sp here
+* tone.sp : 4 GHz tone written as wrdata for the measurement tests
 * ==============================================================================
 
 .subckt tone vss
