@@ -43,7 +43,6 @@ meas tran iburst avg i(Vdd) from=25n to=27.2n
 echo "f_burst_ghz = $&fb"
 echo "ihold_ua = $&ihold"
 echo "iburst_ma = $&iburst"
-wrdata /tmp/ring/burst.txt v(p2) v(n2) v(xring.vr1) v(pbias)
-alter vre dc = {vdd}
+wrdata burst.txt v(p2) v(n2) v(vr) v(pbias)
 .endc
 .end
