@@ -41,8 +41,10 @@ let fb = 6/(t2-t1)/1e9
 meas tran ihold avg i(Vdd) from=10n to=24n
 meas tran iburst avg i(Vdd) from=25n to=27.2n
 echo "f_burst_ghz = $&fb"
-echo "ihold_ua = $&ihold"
-echo "iburst_ma = $&iburst"
+let hold_ua = -ihold * 1e6
+let burst_ma = -iburst * 1e3
+echo "ihold_ua = $&hold_ua"
+echo "iburst_ma = $&burst_ma"
 wrdata burst.txt v(p2) v(n2) v(vr) v(pbias)
 .endc
 .end
