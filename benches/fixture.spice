@@ -11,6 +11,22 @@ Xn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends bench_inv
 
 * ------------------------------------------------------------------------------
+* Every digital pin of blep_tx, each behind a bench_inv
+* ------------------------------------------------------------------------------
+.subckt bench_pins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
++ en cal sym data code0 code1 code2 code3 code4 vdd vss
+Xen   en_s   en    vdd vss bench_inv
+Xcal  cal_s  cal   vdd vss bench_inv
+Xsym  sym_s  sym   vdd vss bench_inv
+Xdata data_s data  vdd vss bench_inv
+Xc0   c0_s   code0 vdd vss bench_inv
+Xc1   c1_s   code1 vdd vss bench_inv
+Xc2   c2_s   code2 vdd vss bench_inv
+Xc3   c3_s   code3 vdd vss bench_inv
+Xc4   c4_s   code4 vdd vss bench_inv
+.ends bench_pins
+
+* ------------------------------------------------------------------------------
 * div load: the D input stage of sky130_fd_sc_hd__dfxtp_1
 * ------------------------------------------------------------------------------
 .subckt dff_load d vdd vss

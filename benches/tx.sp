@@ -58,15 +58,8 @@ Vc1   c1_s  0 {vdd*(1-bit1)}
 Vc2   c2_s  0 {vdd*(1-bit2)}
 Vc3   c3_s  0 {vdd*(1-bit3)}
 Vc4   c4_s  0 {vdd*(1-bit4)}
-Xien   en_s   en    vsup 0 bench_inv
-Xical  cal_s  cal   vsup 0 bench_inv
-Xisym  sym_s  sym   vsup 0 bench_inv
-Xidata data_s data  vsup 0 bench_inv
-Xic0   c0_s   code0 vsup 0 bench_inv
-Xic1   c1_s   code1 vsup 0 bench_inv
-Xic2   c2_s   code2 vsup 0 bench_inv
-Xic3   c3_s   code3 vsup 0 bench_inv
-Xic4   c4_s   code4 vsup 0 bench_inv
+Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
++ en cal sym data code0 code1 code2 code3 code4 vsup 0 bench_pins
 
 * ------------------------------------------------------------------------------
 * Bursts at the picked code, then code 31 in calibration mode
