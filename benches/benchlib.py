@@ -88,24 +88,37 @@ def points(text):
 # Code sweep and search
 # ------------------------------------------------------------------------------
 
-def sweep(settings):
-    """Continuous ring frequency at every code, in GHz."""
-    deck = write_deck(settings, "sweep.sp", "sweep")
-    rows = points(run_ngspice(settings, deck))
+def sweep(settings, codes=range(32), name="sweep"):
+    """Continuous ring frequency in GHz at each code asked, blep_tx in calibration mode."""
+    codes = list(codes)
+    deck = write_deck(settings, "sweep.sp", name)
+    with open(deck) as source:
+        text = source.read()
+    loop = re.compile(r"^foreach k [\d ]+$", re.M)
+    if len(loop.findall(text)) != 1:
+        raise BenchError("sweep.sp has no single code loop")
+    with open(deck, "w") as out:
+        out.write(loop.sub("foreach k " + " ".join(str(code) for code in codes), text))
+
     table = {}
-    for row in rows:
+    for row in points(run_ngspice(settings, deck)):
         frequency = row.get("f_ghz")
         if frequency is None or not math.isfinite(frequency) or frequency <= 0:
             raise BenchError("code %s has no frequency" % row.get("code"))
         table[int(row["code"])] = frequency
-    if sorted(table) != list(range(32)):
-        raise BenchError("sweep gave %d of 32 codes" % len(table))
-    path = os.path.join(settings["dir"], "table.txt")
+    if sorted(table) != sorted(codes):
+        raise BenchError("sweep gave codes %s, asked %s" % (sorted(table), sorted(codes)))
+    return table
+
+
+def write_table(settings, table, name="table.txt"):
+    """Table file for the search; codes not measured read 0 GHz."""
+    path = os.path.join(settings["dir"], name)
     with open(path, "w") as out:
         out.write("# code  f_ghz (blep_tx in calibration mode, %s)\n" % settings["corner"])
         for code in range(32):
-            out.write("%2d %.5f\n" % (code, table[code]))
-    return [table[code] for code in range(32)], path
+            out.write("%2d %.5f\n" % (code, table.get(code, 0.0)))
+    return path
 
 
 def largest_step_pct(frequencies):
@@ -114,12 +127,30 @@ def largest_step_pct(frequencies):
 
 
 def pick_code(table_path):
+    """blep_cal's search on a table: the picked code and the codes it counted, in order."""
     done = subprocess.run(["bash", os.path.join(ROOT, "tb", "pick_code.sh"), table_path],
                           cwd=ROOT, capture_output=True, text=True)
     found = re.search(r"^code = (\d+)$", done.stdout, re.M)
-    if done.returncode != 0 or not found:
+    visits = [int(code) for code in re.findall(r"^visit = (\d+)$", done.stdout, re.M)]
+    if done.returncode != 0 or not found or not visits:
         raise BenchError("search failed: %s" % (done.stderr.strip() or done.stdout.strip()))
-    return int(found.group(1))
+    return int(found.group(1)), visits
+
+
+def search(settings):
+    """The search on transistor-measured codes, measuring only the codes that it counts.
+
+    Each pass runs the search on the codes measured so far and measures the first code it
+    counts that has no figure yet, since every decision before that one rests on
+    measured figures. The pick is final when the search counts no unmeasured code."""
+    table = {}
+    for _ in range(33):
+        code, visits = pick_code(write_table(settings, table))
+        missing = [visit for visit in visits if visit not in table]
+        if not missing:
+            return code, table
+        table.update(sweep(settings, [missing[0]], "code%02d" % missing[0]))
+    raise BenchError("search did not settle on measured codes")
 
 
 def figure(name, value, digits=4):

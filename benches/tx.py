@@ -9,13 +9,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benchlib import BenchError, corner, figure, largest_step_pct, pick_code, run_ngspice, sweep, write_deck
+from benchlib import BenchError, corner, figure, run_ngspice, search, write_deck
 from scripts import measure
 from scripts.waveform import read_wrdata
 
 PATTERN   = [1, 1, 0, 0, 1, 0, 1, 0]
-SLOW_SYM  = [10e-9 + 20e-9 * k for k in range(8)]
-FAST_SYM  = [170e-9 + 10e-9 * k for k in range(8)]
+WAKE      = 30e-9
+SLOW_SYM  = [WAKE + 10e-9 + 20e-9 * k for k in range(8)]
+FAST_SYM  = [WAKE + 170e-9 + 10e-9 * k for k in range(8)]
 RINGDOWN  = 1e-9
 PULSE     = 3.2e-9
 MIN_PEAK  = 0.05
@@ -50,6 +51,7 @@ def bursts(wave, vdd, starts):
             "pulse": resample(t, txp - txn, rise, rise + PULSE),
             "peak": measure.peak_mv(t, txp, txn, rise, fall + RINGDOWN),
             "carrier": measure.carrier_ghz(t, p2, n2, fall),
+            "shift": measure.carrier_shift_pct(t, p2, n2, fall),
             "settle": measure.settle_ns(t, p2, n2, rise, fall),
             "crossings": int(np.sum((edges > rise) & (edges < fall))),
         })
@@ -86,17 +88,13 @@ def main():
     vdd = float(settings["vdd"])
     typical = settings["corner"] == "tt"
 
-    frequencies, table = sweep(settings)
-    code = pick_code(table)
-    print("sweep: %.3f to %.3f GHz, largest step %.2f %%, code %d"
-          % (min(frequencies), max(frequencies), largest_step_pct(frequencies), code))
+    code, table = search(settings)
+    print("search: counted %s, code %d"
+          % (", ".join("%d at %.4f GHz" % (key, table[key]) for key in sorted(table)), code))
 
-    deck = write_deck(settings, "tx.sp", "tx", {"code": code})
-    if not typical:
-        with open(deck) as source:
-            text = source.read()
-        with open(deck, "w") as out:
-            out.write(text.replace("tran 5p 250n", "tran 5p 166n"))
+    # The 100 Mpulse/s symbols run at typical only
+    span = "250n" if typical else "166n"
+    deck = write_deck(settings, "tx.sp", "tx", {"code": code, "wake": "%gn" % (WAKE * 1e9), "span": span})
     run_ngspice(settings, deck, minutes=20)
 
     wave = read_wrdata(os.path.join(settings["dir"], "tx_bursts.txt"))
@@ -141,14 +139,15 @@ def main():
     figure("settle_ns", measure.worst([b["settle"] for b in judged], "higher"))
     figure("peak_mv", measure.worst([b["peak"] for b in judged], "lower"))
     figure("corr", measure.worst(correlations, "higher"))
-    figure("energy_pj", measure.energy_pj(t, supply, current, 5e-9, 165e-9, 8))
+    figure("energy_pj", measure.energy_pj(t, supply, current, WAKE + 5e-9, WAKE + 165e-9, 8))
     if typical:
-        figure("energy100_pj", measure.energy_pj(t, supply, current, 165e-9, 245e-9, 8))
+        figure("energy100_pj", measure.energy_pj(t, supply, current, WAKE + 165e-9, WAKE + 245e-9, 8))
     figure("errors", errors, 3)
     figure("window_ns", min((b["fall"] - b["rise"]) * 1e9 for b in judged))
     figure("crossings", min(b["crossings"] for b in judged), 3)
     figure("idle_ua", -max(idle, key=abs) * 1e6)
     figure("code", code, 3)
+    figure("carrier_shift_pct", max((b["shift"] for b in judged), key=abs))
 
 
 if __name__ == "__main__":

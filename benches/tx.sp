@@ -3,6 +3,8 @@
 
 .param code=13
 .param divmode=0
+.param wake=30n
+.param span=250n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -25,34 +27,37 @@ Xtx vdd_macro 0 en ibias cal code0 code1 code2 code3 code4 sym data div txp txn 
 * ------------------------------------------------------------------------------
 * Inputs, each through an inverter, so every source is written inverted
 * ------------------------------------------------------------------------------
-* symbols: 8 at 50 Mpulse/s from 10 ns, 8 at 100 Mpulse/s from 170 ns
-* data 1 1 0 0 1 0 1 0 in both, set while sym is low
+* The operating point is the settled bias with en high and the ring held,
+* the state that the wake-up time reaches. cal then runs the ring in
+* calibration mode from 1 ns, as at the end of a search, and falls at wake.
+* Symbols: 8 at 50 Mpulse/s from wake + 10 ns, 8 at 100 Mpulse/s from
+* wake + 170 ns, data 1 1 0 0 1 0 1 0 in both.
 Ven   en_s  0 0
-Vcal  cal_s 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd*(1-divmode)})
+Vcal  cal_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {wake} 0 {wake+0.1n} {vdd*(1-divmode)})
 Vsym sym_s 0 pwl(0 {vdd}
-+ 10n {vdd} 10.1n 0      20n 0 20.1n {vdd}
-+ 30n {vdd} 30.1n 0      40n 0 40.1n {vdd}
-+ 50n {vdd} 50.1n 0      60n 0 60.1n {vdd}
-+ 70n {vdd} 70.1n 0      80n 0 80.1n {vdd}
-+ 90n {vdd} 90.1n 0      100n 0 100.1n {vdd}
-+ 110n {vdd} 110.1n 0    120n 0 120.1n {vdd}
-+ 130n {vdd} 130.1n 0    140n 0 140.1n {vdd}
-+ 150n {vdd} 150.1n 0    160n 0 160.1n {vdd}
-+ 170n {vdd} 170.1n 0    175n 0 175.1n {vdd}
-+ 180n {vdd} 180.1n 0    185n 0 185.1n {vdd}
-+ 190n {vdd} 190.1n 0    195n 0 195.1n {vdd}
-+ 200n {vdd} 200.1n 0    205n 0 205.1n {vdd}
-+ 210n {vdd} 210.1n 0    215n 0 215.1n {vdd}
-+ 220n {vdd} 220.1n 0    225n 0 225.1n {vdd}
-+ 230n {vdd} 230.1n 0    235n 0 235.1n {vdd}
-+ 240n {vdd} 240.1n 0    245n 0 245.1n {vdd})
++ {wake+10n} {vdd} {wake+10.1n} 0      {wake+20n} 0 {wake+20.1n} {vdd}
++ {wake+30n} {vdd} {wake+30.1n} 0      {wake+40n} 0 {wake+40.1n} {vdd}
++ {wake+50n} {vdd} {wake+50.1n} 0      {wake+60n} 0 {wake+60.1n} {vdd}
++ {wake+70n} {vdd} {wake+70.1n} 0      {wake+80n} 0 {wake+80.1n} {vdd}
++ {wake+90n} {vdd} {wake+90.1n} 0      {wake+100n} 0 {wake+100.1n} {vdd}
++ {wake+110n} {vdd} {wake+110.1n} 0      {wake+120n} 0 {wake+120.1n} {vdd}
++ {wake+130n} {vdd} {wake+130.1n} 0      {wake+140n} 0 {wake+140.1n} {vdd}
++ {wake+150n} {vdd} {wake+150.1n} 0      {wake+160n} 0 {wake+160.1n} {vdd}
++ {wake+170n} {vdd} {wake+170.1n} 0      {wake+175n} 0 {wake+175.1n} {vdd}
++ {wake+180n} {vdd} {wake+180.1n} 0      {wake+185n} 0 {wake+185.1n} {vdd}
++ {wake+190n} {vdd} {wake+190.1n} 0      {wake+195n} 0 {wake+195.1n} {vdd}
++ {wake+200n} {vdd} {wake+200.1n} 0      {wake+205n} 0 {wake+205.1n} {vdd}
++ {wake+210n} {vdd} {wake+210.1n} 0      {wake+215n} 0 {wake+215.1n} {vdd}
++ {wake+220n} {vdd} {wake+220.1n} 0      {wake+225n} 0 {wake+225.1n} {vdd}
++ {wake+230n} {vdd} {wake+230.1n} 0      {wake+235n} 0 {wake+235.1n} {vdd}
++ {wake+240n} {vdd} {wake+240.1n} 0      {wake+245n} 0 {wake+245.1n} {vdd})
 Vdata data_s 0 pwl(0 {vdd}
-+ 2n {vdd} 2.1n 0         42n 0 42.1n {vdd}
-+ 82n {vdd} 82.1n 0       102n 0 102.1n {vdd}
-+ 122n {vdd} 122.1n 0     142n 0 142.1n {vdd}
-+ 167n {vdd} 167.1n 0     187n 0 187.1n {vdd}
-+ 207n {vdd} 207.1n 0     217n 0 217.1n {vdd}
-+ 227n {vdd} 227.1n 0     237n 0 237.1n {vdd})
++ {wake+2n} {vdd} {wake+2.1n} 0         {wake+42n} 0 {wake+42.1n} {vdd}
++ {wake+82n} {vdd} {wake+82.1n} 0         {wake+102n} 0 {wake+102.1n} {vdd}
++ {wake+122n} {vdd} {wake+122.1n} 0         {wake+142n} 0 {wake+142.1n} {vdd}
++ {wake+167n} {vdd} {wake+167.1n} 0         {wake+187n} 0 {wake+187.1n} {vdd}
++ {wake+207n} {vdd} {wake+207.1n} 0         {wake+217n} 0 {wake+217.1n} {vdd}
++ {wake+227n} {vdd} {wake+227.1n} 0         {wake+237n} 0 {wake+237.1n} {vdd})
 Vc0   c0_s  0 {vdd*(1-bit0)}
 Vc1   c1_s  0 {vdd*(1-bit1)}
 Vc2   c2_s  0 {vdd*(1-bit2)}
@@ -64,6 +69,7 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 * ------------------------------------------------------------------------------
 * Bursts at the picked code, then code 31 in calibration mode
 * ------------------------------------------------------------------------------
+.csparam stop_bursts = {wake+span}
 .options klu
 .control
 set num_threads=1
@@ -71,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(xtx.p2) v(xtx.n2) v(xtx.ring_en) v(txp) v(txn) v(sym) v(data) v(vsup) i(vsense)
-tran 5p 250n 0 20p
+tran 5p $&stop_bursts 0 20p
 wrdata tx_bursts.txt v(xtx.p2) v(xtx.n2) v(xtx.ring_en) v(txp) v(txn) v(sym) v(data) v(vsup) i(vsense)
 destroy all
 save v(xtx.p1) v(xtx.n1) v(div)

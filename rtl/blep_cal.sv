@@ -23,12 +23,15 @@ module blep_cal (
     localparam logic [4:0]  RESET_CODE   = 5'd16;
     localparam logic [4:0]  FIRST_TRIAL  = 5'b10000;
     localparam logic [2:0]  LAST_SAR     = 3'd4;
-    localparam logic [2:0]  LOWER_STEP   = 3'd5;
-    localparam logic [2:0]  CENTER_STEP  = 3'd6;
+    localparam logic [3:0]  LOWER_STEP   = 4'd5;
+    localparam logic [3:0]  CENTER_STEP  = 4'd6;
+    localparam logic [3:0]  UPPER_STEP   = 4'd7;
+    localparam logic [3:0]  FINAL_STEP   = 4'd8;
 
-    // cal rises on the 16th clk edge after en rises: two edges in the en
-    // synchroniser, thirteen of delay and one to start.
-    localparam logic [3:0]  START_DELAY  = 4'd13;
+    // The search starts on the 16th clk edge after en rises: three edges
+    // through the en and dropped synchronisers, twelve of delay and one to
+    // start.
+    localparam logic [3:0]  START_DELAY  = 4'd12;
 
     // Step timing in clk cycles from the edge that applies the trial code
     localparam logic [6:0]  RELEASE      = 7'd0;
@@ -55,7 +58,6 @@ module blep_cal (
     logic       request_last;
     logic [3:0] delay;
     logic       enabled;
-    logic       en_rise;
     logic       request;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -72,8 +74,36 @@ module blep_cal (
     assign enabled = en_sync[1];
     assign request = request_sync[1] & ~request_last;
 
-    // delay is zero on exactly the first cycle that enabled is seen high
-    assign en_rise = enabled & (delay == 4'd0);
+    // ------------------------------------------------------------------------------
+    // Asynchronous hold
+    // ------------------------------------------------------------------------------
+
+    // en low or reset sets cal at once, without a clk edge, so the glue sends
+    // no burst on a bias that en has cut. dropped catches an en low pulse that
+    // falls between two clk edges; it clears on the first edge after en returns
+    // and is seen through a two-stage synchroniser.
+    logic       hold_n;
+    logic       search_done;
+    logic       dropped;
+    logic [1:0] dropped_sync;
+    logic       restart;
+
+    assign hold_n = reset_n & en;
+
+    always_ff @(posedge clk or negedge hold_n)
+        if (!hold_n)          cal <= 1'b1;
+        else if (request)     cal <= 1'b1;
+        else if (search_done) cal <= 1'b0;
+
+    always_ff @(posedge clk or negedge hold_n)
+        if (!hold_n) dropped <= 1'b1;
+        else         dropped <= 1'b0;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) dropped_sync <= 2'b11;
+        else          dropped_sync <= {dropped_sync[0], dropped};
+
+    assign restart = dropped_sync[1] | ~enabled;
 
     // ------------------------------------------------------------------------------
     // Edge counter in the div domain
@@ -131,7 +161,7 @@ module blep_cal (
     // Decisions
     // ------------------------------------------------------------------------------
 
-    logic [2:0]  step;
+    logic [3:0]  step;
     logic [6:0]  timer;
     logic [4:0]  held;
     logic [4:0]  center;
@@ -142,8 +172,10 @@ module blep_cal (
     logic        better;
     logic [4:0]  pick_code;
     logic [10:0] pick_count;
+    logic        searching;
+    logic        pending;
 
-    assign bit_index = LAST_SAR - step;
+    assign bit_index = 3'(LAST_SAR - step);
 
     always_comb begin
         sar_next = code;
@@ -158,6 +190,9 @@ module blep_cal (
     assign pick_code  = better ? code  : best_code;
     assign pick_count = better ? count : best_count;
 
+    assign busy        = cal | pending;
+    assign search_done = searching && step == FINAL_STEP && timer == DECIDE;
+
     // ------------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------------
@@ -165,42 +200,45 @@ module blep_cal (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             delay       <= 4'd0;
-            cal         <= 1'b0;
-            busy        <= 1'b1;
+            searching   <= 1'b0;
+            pending     <= 1'b1;
             cal_ok      <= 1'b0;
             code        <= RESET_CODE;
             held        <= RESET_CODE;
             clear       <= 1'b1;
             window      <= 1'b0;
-            step        <= 3'd0;
+            step        <= 4'd0;
             timer       <= 7'd0;
             sample_gray <= 11'd0;
             center      <= 5'd0;
             best_code   <= 5'd0;
             best_count  <= 11'd0;
         end else begin
-            if (!enabled)
+            if (restart)
                 delay <= 4'd0;
             else if (delay != START_DELAY)
                 delay <= delay + 4'd1;
 
-            // Stop on en low
-            if (cal && !enabled) begin
-                cal    <= 1'b0;
-                clear  <= 1'b1;
-                window <= 1'b0;
-                code   <= held;
+            // Stop on en low, and start again once en has been high for the delay
+            if (restart) begin
+                searching <= 1'b0;
+                pending   <= 1'b1;
+                clear     <= 1'b1;
+                window    <= 1'b0;
+                timer     <= 7'd0;
+                code      <= held;
 
             // Wait for a request and a settled enable
-            end else if (!cal) begin
-                if (request || en_rise)
-                    busy <= 1'b1;
-                if (busy && enabled && delay == START_DELAY) begin
-                    cal    <= 1'b1;
-                    cal_ok <= 1'b0;
-                    code   <= FIRST_TRIAL;
-                    step   <= 3'd0;
-                    timer  <= 7'd0;
+            end else if (!searching) begin
+                if (request)
+                    pending <= 1'b1;
+                if ((pending || request) && delay == START_DELAY) begin
+                    searching <= 1'b1;
+                    pending   <= 1'b0;
+                    cal_ok    <= 1'b0;
+                    code      <= FIRST_TRIAL;
+                    step      <= 4'd0;
+                    timer     <= 7'd0;
                 end
 
             // Measure the current code
@@ -218,11 +256,11 @@ module blep_cal (
                 if (timer == DECIDE) begin
                     clear <= 1'b1;
                     timer <= 7'd0;
-                    step  <= step + 3'd1;
+                    step  <= step + 4'd1;
 
-                    if (step < LAST_SAR) begin
+                    if (step < 4'(LAST_SAR)) begin
                         code <= sar_next;
-                    end else if (step == LAST_SAR) begin
+                    end else if (step == 4'(LAST_SAR)) begin
                         center <= sar_next;
                         code   <= (sar_next == 5'd0) ? 5'd0 : sar_next - 5'd1;
                     end else if (step == LOWER_STEP) begin
@@ -233,14 +271,18 @@ module blep_cal (
                         best_code  <= pick_code;
                         best_count <= pick_count;
                         code       <= (center == 5'd31) ? 5'd31 : center + 5'd1;
-                    end else begin
+                    end else if (step == UPPER_STEP) begin
                         best_code  <= pick_code;
                         best_count <= pick_count;
                         code       <= pick_code;
-                        held       <= pick_code;
-                        cal        <= 1'b0;
-                        busy       <= 1'b0;
-                        cal_ok     <= distance(pick_count) <= TOLERANCE;
+
+                    // The pick is counted once more with cal still high, so
+                    // no burst sees the step from the last candidate
+                    end else begin
+                        best_count <= count;
+                        held       <= code;
+                        searching  <= 1'b0;
+                        cal_ok     <= distance(count) <= TOLERANCE;
                     end
                 end
             end

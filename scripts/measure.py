@@ -67,6 +67,14 @@ def carrier_ghz(t, vp, vn, t_stop):
     return float(6.0 / (times[-1] - times[0]) / 1e9)
 
 
+def carrier_shift_pct(t, vp, vn, t_stop):
+    # The six cycles moved one half period earlier; a burst still settling reads a shift.
+    times = _last_crossings(t, vp, vn, t_stop, 14)
+    late = 6.0 / (times[-1] - times[-13])
+    early = 6.0 / (times[-2] - times[-14])
+    return float((late - early) / early * 100.0)
+
+
 def period_error_ps(t, vp, vn, t_stop):
     periods = np.diff(_last_crossings(t, vp, vn, t_stop, 13)[::2])
     return float((periods.max() - periods.min()) * 1e12)

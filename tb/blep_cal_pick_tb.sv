@@ -47,6 +47,10 @@ module blep_cal_pick_tb;
         .div (div)
     );
 
+    // Each code that the search counts, in order
+    always @(posedge dut.window)
+        $display("visit = %0d", code);
+
     initial begin
 
         // Table of exactly 32 lines "code freq_ghz"

@@ -10,8 +10,8 @@ module blep_cal_tb;
     localparam real TARGET       = 500.0;
     localparam real COUNT_PER_GHZ = 4000.0 / 32.0;
     localparam int  STEP_CYCLES  = 69;
-    localparam int  RUN_CYCLES   = 8 * STEP_CYCLES;
-    localparam int  DONE_LIMIT   = 700;
+    localparam int  RUN_CYCLES   = 9 * STEP_CYCLES;
+    localparam int  DONE_LIMIT   = 800;
     localparam logic [4:0] RESET_CODE = 5'd16;
 
     logic       clk     = 1'b0;
@@ -149,9 +149,9 @@ module blep_cal_tb;
         cal_req = 1'b0;
     endtask
 
-    task automatic wait_cal_high(output int cycles);
+    task automatic wait_search(output int cycles);
         cycles = 0;
-        while (cal !== 1'b1 && cycles < 200) begin
+        while (dut.searching !== 1'b1 && cycles < 200) begin
             @(posedge clk);
             #1;
             cycles++;
@@ -186,8 +186,8 @@ module blep_cal_tb;
         bit done;
         int cycles;
         apply_reset(1'b1);
-        wait_cal_high(cycles);
-        check(cal === 1'b1, "calibration starts after reset");
+        wait_search(cycles);
+        check(cal === 1'b1 && dut.searching === 1'b1, "calibration starts after reset");
         wait_done(done, cycles);
         check(done, "calibration ends");
         check_result(expected, expect_ok);
@@ -205,8 +205,9 @@ module blep_cal_tb;
         linear_table(2.9, 0.085);
         expected = nearest_code();
         apply_reset(1'b1);
-        wait_cal_high(cycles);
-        check(cal === 1'b1 && busy === 1'b1, "cal and busy high after reset with en high");
+        wait_search(cycles);
+        check(cal === 1'b1 && busy === 1'b1 && dut.searching === 1'b1,
+              "search running with cal and busy high after reset with en high");
         cycles = 0;
         while (cal === 1'b1 && cycles < DONE_LIMIT) begin
             @(posedge clk);
@@ -243,7 +244,7 @@ module blep_cal_tb;
                 if (i != expected && error(i) <= error(expected) + 2.0)
                     second = i;
             apply_reset(1'b1);
-            wait_cal_high(cycles);
+            wait_search(cycles);
             wait_done(done, cycles);
             check(done, "calibration ends");
             pass = (code === expected[4:0]) || (second >= 0 && code === second[4:0]);
@@ -304,7 +305,7 @@ module blep_cal_tb;
         repeat (300) begin
             @(posedge clk);
             #1;
-            if (cal !== 1'b0)
+            if (cal !== 1'b1)
                 cal_seen = 1'b1;
             if (code !== RESET_CODE)
                 code_moved = 1'b1;
@@ -312,15 +313,15 @@ module blep_cal_tb;
                 div_edges++;
             div_last = div;
         end
-        check(!cal_seen, "cal stays low while en is low");
+        check(!cal_seen, "cal stays high while en is low");
         check(!code_moved, "code holds its reset value while en is low");
         check(div_edges == 0, "ring stays stopped while en is low");
         check(busy === 1'b1, "busy shows the calibration pending");
 
         #20;
         en = 1'b1;
-        wait_cal_high(cycles);
-        check(cycles == 16, $sformatf("cal rises %0d cycles after en, expected 16", cycles));
+        wait_search(cycles);
+        check(cycles == 16, $sformatf("search starts %0d cycles after en, expected 16", cycles));
         wait_done(done, cycles);
         check(done, "calibration ends");
         check_result(nearest_code(), 1'b1);
@@ -338,8 +339,8 @@ module blep_cal_tb;
         // A drifted ring, so the answer must come from the restarted counts
         linear_table(2.8, 0.085);
         pulse_request();
-        wait_cal_high(cycles);
-        check(cal === 1'b1, "calibration starts on request");
+        wait_search(cycles);
+        check(cal === 1'b1 && dut.searching === 1'b1, "calibration starts on request");
         cycles = 0;
         while (dut.window !== 1'b1 && cycles < 10) begin
             @(posedge clk);
@@ -350,13 +351,14 @@ module blep_cal_tb;
         #20;
         en = 1'b0;
         cycles = 0;
-        while (cal !== 1'b0 && cycles < 10) begin
+        while (dut.searching !== 1'b0 && cycles < 10) begin
             @(posedge clk);
             #1;
             cycles++;
         end
-        check(cal === 1'b0 && cycles <= 3,
-              $sformatf("cal falls %0d cycles after en", cycles));
+        check(dut.searching === 1'b0 && cycles <= 3,
+              $sformatf("search stops %0d cycles after en", cycles));
+        check(cal === 1'b1, "cal stays high after en falls");
         check(code === 5'd13, $sformatf("code returns to %0d, expected 13", code));
         check(busy === 1'b1, "busy stays high while the calibration is pending");
 
@@ -364,15 +366,15 @@ module blep_cal_tb;
         repeat (100) begin
             @(posedge clk);
             #1;
-            if (cal !== 1'b0)
+            if (cal !== 1'b1)
                 cal_seen = 1'b1;
         end
-        check(!cal_seen, "cal stays low while en is low");
+        check(!cal_seen, "cal stays high while en is low");
 
         #20;
         en = 1'b1;
-        wait_cal_high(cycles);
-        check(cycles == 16, $sformatf("cal rises %0d cycles after en, expected 16", cycles));
+        wait_search(cycles);
+        check(cycles == 16, $sformatf("search starts %0d cycles after en, expected 16", cycles));
         wait_done(done, cycles);
         check(done, "calibration ends");
         check(nearest_code() == 14, "drifted table has its nearest code at 14");
@@ -390,20 +392,22 @@ module blep_cal_tb;
 
         #20;
         en = 1'b0;
+        #1;
+        check(cal === 1'b1 && busy === 1'b1, "cal and busy rise with en low, before any clk edge");
         moved = 1'b0;
         repeat (50) begin
             @(posedge clk);
             #1;
-            if (code !== 5'd13 || cal !== 1'b0 || busy !== 1'b0)
+            if (code !== 5'd13 || cal !== 1'b1 || busy !== 1'b1)
                 moved = 1'b1;
         end
-        check(!moved, "code holds and cal and busy stay low while en is low");
+        check(!moved, "code holds and cal and busy stay high while en is low");
 
         linear_table(2.7, 0.085);
         #20;
         en = 1'b1;
-        wait_cal_high(cycles);
-        check(cycles == 16, $sformatf("cal rises %0d cycles after en, expected 16", cycles));
+        wait_search(cycles);
+        check(cycles == 16, $sformatf("search starts %0d cycles after en, expected 16", cycles));
         wait_done(done, cycles);
         check(done, "calibration ends");
         check_result(nearest_code(), 1'b1);
@@ -447,12 +451,12 @@ module blep_cal_tb;
         linear_table(2.7, 0.085);
         @(negedge clk);
         cal_req = 1'b1;
-        repeat (3) @(posedge clk);
+        repeat (2) @(posedge clk);
         #1;
-        check(busy === 1'b1 && cal === 1'b0, "busy high before cal after the request");
+        check(busy === 1'b0 && cal === 1'b0, "busy and cal low while the request is synchronised");
         @(posedge clk);
         #1;
-        check(cal === 1'b1, "cal high four cycles after the request");
+        check(busy === 1'b1 && cal === 1'b1, "busy and cal high three cycles after the request");
         @(negedge clk);
         cal_req = 1'b0;
         wait_done(done, cycles);
@@ -475,6 +479,125 @@ module blep_cal_tb;
         end_case("cal_ok_coarse_table");
     endtask
 
+    task automatic case_en_pulse();
+        bit done;
+        int cycles;
+        begin_case("en_low_30ns_between_clk_edges");
+        linear_table(2.9, 0.085);
+        calibrate_after_reset(nearest_code(), 1'b1);
+
+        // Idle: the pulse misses every clk edge
+        @(posedge clk);
+        #15;
+        en = 1'b0;
+        #1;
+        check(cal === 1'b1 && busy === 1'b1, "cal and busy high within 1 ns of en falling");
+        #29;
+        en = 1'b1;
+        wait_search(cycles);
+        check(dut.searching === 1'b1 && cycles >= 16 && cycles <= 20,
+              $sformatf("search starts again %0d cycles after en returns", cycles));
+        wait_done(done, cycles);
+        check(done, "calibration ends");
+        check_result(nearest_code(), 1'b1);
+
+        // Inside a counting window of a running search
+        linear_table(2.8, 0.085);
+        pulse_request();
+        wait_search(cycles);
+        repeat (30) @(posedge clk);
+        #15;
+        en = 1'b0;
+        #30;
+        en = 1'b1;
+        cycles = 0;
+        while (dut.searching === 1'b1 && cycles < 6) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        check(dut.searching === 1'b0, "search stops after an en pulse between clk edges");
+        check(cal === 1'b1, "cal stays high after the en pulse");
+        wait_search(cycles);
+        wait_done(done, cycles);
+        check(done, "calibration ends");
+        check_result(nearest_code(), 1'b1);
+        end_case("en_low_30ns_between_clk_edges");
+    endtask
+
+    task automatic case_pick_counted();
+        bit done;
+        int cycles;
+        int expected;
+        begin_case("pick_counted_before_cal_falls");
+        linear_table(2.9, 0.085);
+        expected = nearest_code();
+        apply_reset(1'b1);
+        wait_search(cycles);
+        wait (dut.step == 4'd8);
+        #1;
+        check(code === expected[4:0] && cal === 1'b1,
+              $sformatf("pick %0d applied with cal high, expected %0d", code, expected));
+
+        // Moved by 5 %, the pick's own count misses by 25 and cal_ok must say so
+        ring.freq_ghz[expected] = ring.freq_ghz[expected] * 1.05;
+        wait_done(done, cycles);
+        check(done, "calibration ends");
+        check(code === expected[4:0], $sformatf("code %0d, expected %0d", code, expected));
+        check(cal_ok === 1'b0, "cal_ok comes from the pick's own count");
+        check(dut.best_count >= ideal_count(expected) - 2.0 &&
+              dut.best_count <= ideal_count(expected) + 2.0,
+              $sformatf("final count %0d against %0.1f", dut.best_count, ideal_count(expected)));
+        end_case("pick_counted_before_cal_falls");
+    endtask
+
+    task automatic case_fast_div();
+        bit done;
+        int cycles;
+        begin_case("div_at_250_mhz");
+
+        // Code 16, the first trial, runs at 7.98 GHz, so div runs at 249 MHz
+        linear_table(0.3, 0.48);
+        apply_reset(1'b1);
+        wait_search(cycles);
+        wait (dut.step == 4'd0 && dut.timer == 7'd68);
+        #1;
+        check(dut.count >= ideal_count(16) - 2.0 && dut.count <= ideal_count(16) + 2.0,
+              $sformatf("count %0d at 249 MHz against %0.1f", dut.count, ideal_count(16)));
+        wait_done(done, cycles);
+        check(done, "calibration ends");
+        check_result(nearest_code(), 1'b0);
+        end_case("div_at_250_mhz");
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Monitors of cal, through every case
+    // ------------------------------------------------------------------------------
+
+    realtime last_code_change = 0.0;
+    bit      final_seen       = 1'b0;
+
+    always @(code)
+        last_code_change = $realtime;
+
+    always @(posedge clk)
+        if (dut.searching === 1'b1 && dut.step == 4'd8)
+            final_seen = 1'b1;
+
+    always @(negedge rst_n or negedge en) begin
+        final_seen = 1'b0;
+        #0.1;
+        check(cal === 1'b1, "cal high at once when en or rst_n falls");
+    end
+
+    always @(negedge cal) begin
+        check(en === 1'b1 && rst_n === 1'b1, "cal falls only with en high and out of reset");
+        check(final_seen, "cal falls only at the end of a whole search");
+        check($realtime - last_code_change >= 2.0 * CLK_NS,
+              $sformatf("code constant for %0.1f ns before cal falls", $realtime - last_code_change));
+        final_seen = 1'b0;
+    end
+
     // ------------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------------
@@ -492,6 +615,9 @@ module blep_cal_tb;
         case_stopped_div();
         case_request();
         case_cal_ok();
+        case_en_pulse();
+        case_pick_counted();
+        case_fast_div();
 
         $display("table_cases = %0d", cases);
         $display("table_checks = %0d", checks);

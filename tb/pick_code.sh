@@ -78,5 +78,6 @@ if [ -z "$code" ] || [ -z "$count" ]; then
     fail "simulation gave no code or count"
 fi
 
+grep '^visit = ' "$work/pick.log" || fail "simulation counted no code"
 echo "code = $code"
 echo "count = $count"

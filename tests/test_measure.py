@@ -78,6 +78,28 @@ def test_carrier_uses_cycles_before_stop():
     assert abs(measure.carrier_ghz(t, v, -v, 6e-9) - 2.0) < 2e-3
 
 
+def test_carrier_shift_steady_tone():
+    t, vp, vn = tone(4e9)
+    assert abs(measure.carrier_shift_pct(t, vp, vn, 4.9e-9)) < 0.01
+
+
+def test_carrier_shift_chirp_sign():
+    # 0.5 GHz per ns: six cycles near 5.3 GHz move by +0.96 % a half period
+    # later; reversed, six cycles near 3.5 GHz move by -2.0 %
+    t = np.arange(0, 5e-9, 0.5e-12)
+    phase = 2 * np.pi * (3.0e9 * t + 0.25e18 * t ** 2)
+    v = np.sin(phase)
+    rising = measure.carrier_shift_pct(t, v, -v, 4.9e-9)
+    falling = measure.carrier_shift_pct(t[-1] - t[::-1], v[::-1], -v[::-1], 4.9e-9)
+    assert 0.7 < rising < 1.2
+    assert -2.4 < falling < -1.6
+
+
+def test_carrier_shift_too_few_crossings():
+    t, vp, vn = tone(4e9, stop=1.55e-9)
+    fails(lambda: measure.carrier_shift_pct(t, vp, vn, 1.55e-9), "need 14")
+
+
 def test_carrier_period_error():
     t = np.arange(0, 5e-9, 0.5e-12)
     v = np.sin(2 * np.pi * 4e9 * t + 0.1 * np.sin(2 * np.pi * 0.5e9 * t))

@@ -10,11 +10,11 @@
 Vdd     vdd 0 {vdd}
 Vddg    vddg 0 {vdd}
 
-Ven     en_src 0 pwl(0n {vdd} 85n {vdd} 85.1n {0} 205n {0} 205.1n {vdd})
+Ven     en_src 0 pwl(0n {vdd} 85n {vdd} 85.1n {0} 205n {0} 205.1n {vdd} 215n {vdd} 215.1n {0})
 XIenP en_in en_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.940 ps=3.940
 XIenN en_in en_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.260 ps=2.260
 Vcal    cal_src 0 pwl(0n {vdd} 45n {vdd} 45.1n {0} 85n {0} 85.1n {vdd} 125n {vdd} 125.1n {0} 165n {0}
-+ 165.1n {vdd})
++ 165.1n {vdd} 220n {vdd} 220.1n {0} 229.6n {0} 229.7n {vdd} 239.6n {vdd} 239.7n {0})
 XIcalP cal_in cal_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.940 ps=3.940
 XIcalN cal_in cal_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.260 ps=2.260
 Vsym    sym_src 0 pwl(0n {vdd} 8n {vdd} 8.1n {0} 13n {0} 13.1n {vdd} 18n {vdd} 18.1n {0} 23n {0}
@@ -27,7 +27,8 @@ Vsym    sym_src 0 pwl(0n {vdd} 8n {vdd} 8.1n {0} 13n {0} 13.1n {vdd} 18n {vdd} 1
 + 143.1n {vdd} 148n {vdd} 148.1n {0} 153n {0} 153.1n {vdd} 158n {vdd} 158.1n {0} 163n {0}
 + 163.1n {vdd} 168n {vdd} 168.1n {0} 173n {0} 173.1n {vdd} 178n {vdd} 178.1n {0} 183n {0}
 + 183.1n {vdd} 188n {vdd} 188.1n {0} 193n {0} 193.1n {vdd} 198n {vdd} 198.1n {0} 203n {0}
-+ 203.1n {vdd} 208n {vdd} 208.1n {0} 213n {0} 213.1n {vdd})
++ 203.1n {vdd} 208n {vdd} 208.1n {0} 213n {0} 213.1n {vdd} 228n {vdd} 228.1n {0} 233n {0}
++ 233.1n {vdd} 238n {vdd} 238.1n {0} 243n {0} 243.1n {vdd})
 XIsymP sym_in sym_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.940 ps=3.940
 XIsymN sym_in sym_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.260 ps=2.260
 Vdata   data_src 0 pwl(0n {vdd} 25n {vdd} 25.1n {0} 45n {0} 45.1n {vdd} 65n {vdd} 65.1n {0} 85n {0}
@@ -42,7 +43,8 @@ Vwin    win_src 0 pwl(0n {vdd} 18.5n {vdd} 18.6n {0} 21n {0} 21.1n {vdd} 38.5n {
 + 121.1n {vdd} 138.5n {vdd} 138.6n {0} 141n {0} 141.1n {vdd} 158.5n {vdd} 158.6n {0} 161n {0}
 + 161.1n {vdd} 168.5n {vdd} 168.6n {0} 171n {0} 171.1n {vdd} 178.5n {vdd} 178.6n {0} 181n {0}
 + 181.1n {vdd} 188.5n {vdd} 188.6n {0} 191n {0} 191.1n {vdd} 198.5n {vdd} 198.6n {0} 201n {0}
-+ 201.1n {vdd} 208.5n {vdd} 208.6n {0} 211n {0} 211.1n {vdd})
++ 201.1n {vdd} 208.5n {vdd} 208.6n {0} 211n {0} 211.1n {vdd} 228.5n {vdd} 228.6n {0} 231n {0}
++ 231.1n {vdd} 238.5n {vdd} 238.6n {0} 241n {0} 241.1n {vdd})
 XIwinP win win_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=3.940 ps=3.940
 XIwinN win win_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.260 ps=2.260
 Vcode0  code0_src 0 pwl(0n {vdd} 5n {vdd} 5.1n {0} 15n {0} 15.1n {vdd} 25n {vdd} 25.1n {0} 35n {0}
@@ -120,7 +122,7 @@ compose s_cal values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 0
 compose s_win values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1 1
 compose s_dat values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 1 0 1 0 1
 compose s_code values 3 10 17 24 31 6 13 20 27 2 9 16 23 30 5 12 21 10 31 0 31
-tran 5p 220n
+tran 5p 250n
 linearize v(en) v(en_b) v(sym) v(ring_en) v(ring_en_b) v(drive_a) v(drive_b) v(c0) v(c1) v(c2) v(c3) v(c4)
 let step = time[1]-time[0]
 let vth = vhalf
@@ -159,6 +161,33 @@ while k lt 21
 end
 set nerr = "$&errors"
 set nslot = "$&k"
+
+* ------------------------------------------------------------------------------
+* cal edge 1 ns into an open window
+* ------------------------------------------------------------------------------
+
+* Window from 228.6 ns opened with cal high, cal falls at 229.6 ns: no drive.
+* Window from 238.6 ns opened with cal low, cal rises at 239.6 ns: drive_a
+* stays high to the end of the window, drive_b stays low.
+let window_errors = 0
+let ia = floor(228.6e-9/step + 0.5)
+let ib = floor(231.5e-9/step + 0.5)
+let drive_max = vecmax(v(drive_a)[$&ia,$&ib])
+let window_errors = window_errors + (drive_max gt vth)
+let drive_max = vecmax(v(drive_b)[$&ia,$&ib])
+let window_errors = window_errors + (drive_max gt vth)
+let ib = floor(230.9e-9/step + 0.5)
+let ring_min = vecmin(v(ring_en)[$&ia,$&ib])
+let window_errors = window_errors + (ring_min lt vth)
+let ia = floor(239.3e-9/step + 0.5)
+let ib = floor(240.9e-9/step + 0.5)
+let drive_min = vecmin(v(drive_a)[$&ia,$&ib])
+let window_errors = window_errors + (drive_min lt vth)
+let drive_max = vecmax(v(drive_b)[$&ia,$&ib])
+let window_errors = window_errors + (drive_max gt vth)
+let ring_min = vecmin(v(ring_en)[$&ia,$&ib])
+let window_errors = window_errors + (ring_min lt vth)
+set nwin = "$&window_errors"
 
 * ------------------------------------------------------------------------------
 * Edges, 10 to 90 percent, first of each kind
@@ -312,6 +341,7 @@ echo "edge_max_ps = $&emax_ps"
 echo "ring_skew_ps = $&skew_ps"
 echo "glue_errors = $nerr"
 echo "glue_slots = $nslot"
+echo "cal_in_window_errors = $nwin"
 if $fails gt 0
   quit 1
 end
