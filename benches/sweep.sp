@@ -29,9 +29,12 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 + en cal sym data code0 code1 code2 code3 code4 vsup 0 bench_pins
 
 * ------------------------------------------------------------------------------
-* Sweep: code bits set on the sources, ring frequency over 10 cycles once settled
+* Sweep: code bits set on the sources, ring frequency over 8 cycles once started
 * ------------------------------------------------------------------------------
-.options klu
+* rshunt puts 10 Gohm from every node to ground (0.2 nA at most), so the
+* operating point of the held ring converges in a few hundred iterations.
+* trtol=15 halves the time steps; at code 0 it moved the frequency by 0.004 %.
+.options klu rshunt=1e10 trtol=15
 .control
 set num_threads=1
 save v(xtx.p2) v(xtx.n2)
@@ -47,10 +50,16 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vc3 dc = $&level
   let level = supply * (1 - (floor($k / 16) - 2 * floor($k / 32)))
   alter vc4 dc = $&level
-  tran 5p 7n
-  meas tran first when v(xtx.p2)=v(xtx.n2) cross=12
-  meas tran last when v(xtx.p2)=v(xtx.n2) cross=32
-  let f_ghz = 10/(last-first)/1e9
+  tran 5p 5.5n
+  let first = -1
+  let last = -1
+  meas tran first when v(xtx.p2)=v(xtx.n2) cross=9
+  meas tran last when v(xtx.p2)=v(xtx.n2) cross=25
+  if first < 0 or last < 0
+    echo "point code = $k f_ghz = none"
+    quit 1
+  end
+  let f_ghz = 8/(last-first)/1e9
   echo "point code = $k f_ghz = $&f_ghz"
   destroy all
 end

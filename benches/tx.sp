@@ -70,7 +70,8 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 * Bursts at the picked code, then code 31 in calibration mode
 * ------------------------------------------------------------------------------
 .csparam stop_bursts = {wake+span}
-.options klu
+* 10 Gohm from every node to ground (0.2 nA at most) for a quick operating point
+.options klu rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
