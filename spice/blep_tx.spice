@@ -22,7 +22,7 @@ Xpre    vdd vss en_i en_b p1 n1 div prescaler
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-Xdriver vdd vss en_i en_b ibias p2 n2 drive_a drive_b txp txn driver
+Xdriver vdd vss en_i en_b ring_en ring_en_b ibias p2 n2 drive_a drive_b txp txn driver
 Xshaper vdd txp txn shaper
 
 * ------------------------------------------------------------------------------
