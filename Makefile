@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := ring dac window glue driver shaper prescaler
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test tx cal logic clean
+.PHONY: all netlist rtl test tx cal logic layout crossings mismatch clean
 
 all: netlist rtl
 
@@ -43,6 +43,40 @@ logic: rtl
 	bash tb/run_logic.sh
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.mag build/layout/core.spice
+
+# the script reads every size from the netlisted leaves
+build/layout/core.mag: layout/core.tcl build/cells/ring.spice build/cells/dac.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+
+# picture of a drawn cell, from the GDS that signoff extract writes
+PYTHON_EXE ?= python3
+build/layout/%.png: build/extracted/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# LVS reference: the leaves without their estimated wire loads, which the
+# extracted layout replaces.  Only ideal capacitors in fF go, and their count
+# must equal the schematic's "est. wire load" labels, so nothing else can.
+WIRE_LOAD := ^C[[:alnum:]_]+ [^ ]+ [^ ]+ [0-9.]+f m=1$$
+
+build/layout/core.spice: build/cells/ring.spice build/cells/dac.spice spice/core.spice
+	@mkdir -p build/layout
+	@for cell in ring dac; do \
+	  labels=$$(grep -c 'est. wire load' cells/$$cell.sch); \
+	  loads=$$(grep -cE '$(WIRE_LOAD)' build/cells/$$cell.spice); \
+	  [ "$$labels" = "$$loads" ] || { echo "$$cell: $$loads wire loads against $$labels labels"; exit 1; }; \
+	done
+	sed -E '/$(WIRE_LOAD)/d' build/cells/ring.spice build/cells/dac.spice > $@
+	cat spice/core.spice >> $@
+
+# ------------------------------------------------------------------------------
 # Tests and main runs
 # ------------------------------------------------------------------------------
 
@@ -57,6 +91,31 @@ cal: netlist rtl
 
 tx: netlist rtl
 	signoff sim signoff/blep.toml tx --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Long records, outside CI
+# ------------------------------------------------------------------------------
+
+# every block's shortest bench at the crossings of the supply, temperature,
+# process and passive ranges; make -j8 crossings runs them side by side
+CROSSINGS     := slow_cold ff_1v7_hot ss_1v9_cold ff_1v9_cold
+CROSS_BENCHES := ring_sweep driver prescaler glue window
+CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
+
+crossings: $(CROSS_RUNS)
+	@for run in $(CROSS_RUNS); do \
+	  echo "== $$run"; grep -E '^(point |[A-Za-z_][A-Za-z0-9_]* = )' $$run || echo "no figures"; \
+	done | tee build/crossings/summary.txt
+
+build/crossings/%.log: netlist
+	@mkdir -p build/crossings
+	benches/blocks/run.sh benches/blocks/$(basename $*).sp $(subst .,,$(suffix $*)) > $@ 2>&1 \
+	  || { cp build/blocks/$(basename $*).$(subst .,,$(suffix $*))/run.log $@; echo "$* failed"; }
+	@cp build/blocks/$(basename $*).$(subst .,,$(suffix $*))/run.log $@
+
+# the whole transmitter at typical with 10 fixed-seed mismatch samples
+mismatch: netlist rtl
+	signoff sim sweeps/mismatch.toml tx --corner tt --samples 10 --out build/signoff/mismatch
 
 clean:
 	rm -rf build

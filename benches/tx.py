@@ -46,15 +46,21 @@ def bursts(wave, vdd, starts):
             continue
         rise = rise[0]
         fall = falls[falls > rise][0]
-        results.append({
+        burst = {
             "bit": bit, "rise": rise, "fall": fall,
             "pulse": resample(t, txp - txn, rise, rise + PULSE),
             "peak": measure.peak_mv(t, txp, txn, rise, fall + RINGDOWN),
-            "carrier": measure.carrier_ghz(t, p2, n2, fall),
-            "shift": measure.carrier_shift_pct(t, p2, n2, fall),
-            "settle": measure.settle_ns(t, p2, n2, rise, fall),
             "crossings": int(np.sum((edges > rise) & (edges < fall))),
-        })
+        }
+
+        # A burst with fewer than six whole cycles in its window has no carrier
+        try:
+            burst["carrier"] = measure.carrier_ghz(t, p2, n2, fall, rise)
+            burst["shift"] = measure.carrier_shift_pct(t, p2, n2, fall, rise)
+            burst["settle"] = measure.settle_ns(t, p2, n2, rise, fall)
+        except measure.MeasureError as error:
+            print("symbol at %.1f ns: %s" % (start * 1e9, error))
+        results.append(burst)
     return results
 
 
@@ -114,20 +120,23 @@ def main():
 
     errors = 0
     for index, burst in enumerate(symbols + fast):
-        if burst["sent"] != burst["bit"]:
+        if burst["sent"] != burst["bit"] or "carrier" not in burst:
             errors += 1
         print("symbol %2d  bit %d  sent %s  %s" % (index, burst["bit"], burst["sent"],
-              "" if burst["sent"] is None else "window %.3f ns  peak %.1f mV  carrier %.4f GHz  settle %.3f ns"
+              "" if "carrier" not in burst else "window %.3f ns  peak %.1f mV  carrier %.4f GHz  settle %.3f ns"
               % ((burst["fall"] - burst["rise"]) * 1e9, burst["peak"], burst["carrier"], burst["settle"])))
     errors += division_errors(read_wrdata(os.path.join(settings["dir"], "tx_division.txt")), vdd)
 
-    judged = [burst for burst in symbols if "carrier" in burst]
+    # Every burst that opened a window counts for the pulse figures, and those
+    # with six whole cycles for the carrier figures
+    opened = [burst for burst in symbols if "pulse" in burst]
+    judged = [burst for burst in opened if "carrier" in burst]
     if not judged:
-        raise BenchError("no burst to measure")
+        raise BenchError("no burst with a carrier to measure")
     t = wave.time
     out = wave["v(txp)"] - wave["v(txn)"]
-    ones = [b for b in judged if b["bit"] == 1]
-    zeros = [b for b in judged if b["bit"] == 0]
+    ones = [b for b in opened if b["bit"] == 1]
+    zeros = [b for b in opened if b["bit"] == 0]
     correlations = [measure.correlate_pulses((t, out, one["rise"], 3.2e-9), (t, out, zero["rise"], 3.2e-9))
                     for one, zero in zip(ones, zeros)]
     supply = wave["v(vsup)"]
@@ -137,14 +146,14 @@ def main():
     carriers = [b["carrier"] for b in judged]
     figure("carrier_ghz", max(carriers, key=lambda f: abs(f - 4.0)), 5)
     figure("settle_ns", measure.worst([b["settle"] for b in judged], "higher"))
-    figure("peak_mv", measure.worst([b["peak"] for b in judged], "lower"))
+    figure("peak_mv", measure.worst([b["peak"] for b in opened], "lower"))
     figure("corr", measure.worst(correlations, "higher"))
     figure("energy_pj", measure.energy_pj(t, supply, current, WAKE + 5e-9, WAKE + 165e-9, 8))
     if typical:
         figure("energy100_pj", measure.energy_pj(t, supply, current, WAKE + 165e-9, WAKE + 245e-9, 8))
     figure("errors", errors, 3)
-    figure("window_ns", min((b["fall"] - b["rise"]) * 1e9 for b in judged))
-    figure("crossings", min(b["crossings"] for b in judged), 3)
+    figure("window_ns", min((b["fall"] - b["rise"]) * 1e9 for b in opened))
+    figure("crossings", min(b["crossings"] for b in opened), 3)
     figure("idle_ua", -max(idle, key=abs) * 1e6)
     figure("code", code, 3)
     figure("carrier_shift_pct", max((b["shift"] for b in judged), key=abs))

@@ -268,3 +268,9 @@ C {capa.sym} 0 1400 0 0 {name=Cenbl_i value=5f m=1}
 C {lab_pin.sym} 0 1370 0 1 {name=l169 sig_type=std_logic lab=enbl_i}
 C {lab_pin.sym} 0 1430 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {est. wire load} 40 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1600 0 0 {name=M55 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1630 0 1 {name=l901 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1420 1600 0 0 {name=l902 sig_type=std_logic lab=enl}
+C {lab_pin.sym} 1460 1570 0 1 {name=l903 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 1600 0 1 {name=l904 sig_type=std_logic lab=vdd}
+T {precharges b1 in the hold, so n1 is never dragged low through M26 by the footer's turn-off kick} 1480 1555 0 0 0.2 0.2 {}

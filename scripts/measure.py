@@ -35,10 +35,12 @@ def _window(t, x, t0, t1):
     return times, values
 
 
-def _last_crossings(t, vp, vn, t_stop, count):
+def _last_crossings(t, vp, vn, t_stop, count, t_start=None):
     t, (vp, vn) = _arrays(t, vp, vn)
     times = crossings(t, vp - vn)
     times = times[times <= t_stop]
+    if t_start is not None:
+        times = times[times >= t_start]
     if len(times) < count:
         raise MeasureError(f"{len(times)} crossings of vp and vn before {t_stop:g} s, need {count}")
     return times[-count:]
@@ -62,14 +64,14 @@ def crossings(t, x, level=0.0, direction="both"):
     return t[i] + (t[i + 1] - t[i]) * s[i] / (s[i] - s[i + 1])
 
 
-def carrier_ghz(t, vp, vn, t_stop):
-    times = _last_crossings(t, vp, vn, t_stop, 13)
+def carrier_ghz(t, vp, vn, t_stop, t_start=None):
+    times = _last_crossings(t, vp, vn, t_stop, 13, t_start)
     return float(6.0 / (times[-1] - times[0]) / 1e9)
 
 
-def carrier_shift_pct(t, vp, vn, t_stop):
+def carrier_shift_pct(t, vp, vn, t_stop, t_start=None):
     # The six cycles moved one half period earlier; a burst still settling reads a shift.
-    times = _last_crossings(t, vp, vn, t_stop, 14)
+    times = _last_crossings(t, vp, vn, t_stop, 14, t_start)
     late = 6.0 / (times[-1] - times[-13])
     early = 6.0 / (times[-2] - times[-14])
     return float((late - early) / early * 100.0)

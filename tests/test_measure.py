@@ -100,6 +100,14 @@ def test_carrier_shift_too_few_crossings():
     fails(lambda: measure.carrier_shift_pct(t, vp, vn, 1.55e-9), "need 14")
 
 
+def test_carrier_only_after_start():
+    # 13 crossings exist before the stop, but only 8 after the start
+    t, vp, vn = tone(4e9, stop=5e-9)
+    assert abs(measure.carrier_ghz(t, vp, vn, 4.9e-9, 1.0e-9) - 4.0) < 4e-3
+    fails(lambda: measure.carrier_ghz(t, vp, vn, 4.9e-9, 3.8e-9), "need 13")
+    fails(lambda: measure.carrier_shift_pct(t, vp, vn, 4.9e-9, 3.8e-9), "need 14")
+
+
 def test_carrier_period_error():
     t = np.arange(0, 5e-9, 0.5e-12)
     v = np.sin(2 * np.pi * 4e9 * t + 0.1 * np.sin(2 * np.pi * 0.5e9 * t))
