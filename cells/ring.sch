@@ -38,13 +38,13 @@ C {lab_pin.sym} 1100 -230 0 1 {name=l13 sig_type=std_logic lab=enbl}
 C {lab_pin.sym} 1060 -200 0 0 {name=l14 sig_type=std_logic lab=enbl_i}
 C {lab_pin.sym} 1100 -170 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -200 0 0 {name=M9 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -200 0 0 {name=M9 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -170 0 1 {name=l17 sig_type=std_logic lab=enl}
 C {lab_pin.sym} 1420 -200 0 0 {name=l18 sig_type=std_logic lab=enbl}
 C {lab_pin.sym} 1460 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 -200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {drives the footer} 1480 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M18 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives the footer, M60 and C11} 1480 -155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M18 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l21 sig_type=std_logic lab=enl}
 C {lab_pin.sym} 1780 -200 0 0 {name=l22 sig_type=std_logic lab=enbl}
 C {lab_pin.sym} 1820 -170 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -274,3 +274,13 @@ C {lab_pin.sym} 1420 1600 0 0 {name=l902 sig_type=std_logic lab=enl}
 C {lab_pin.sym} 1460 1570 0 1 {name=l903 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1600 0 1 {name=l904 sig_type=std_logic lab=vdd}
 T {precharges b1 in the hold, so n1 is never dragged low through M26 by the footer's turn-off kick} 1480 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=M60 L=0.25 W=190 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1630 0 1 {name=l905 sig_type=std_logic lab=enl}
+C {lab_pin.sym} 1780 1600 0 0 {name=l906 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1820 1570 0 1 {name=l907 sig_type=std_logic lab=enl}
+C {lab_pin.sym} 1820 1600 0 1 {name=l908 sig_type=std_logic lab=vdd}
+T {dummy source: its channel forms as the sources' channels pinch off at enable, so pbias is not kicked; width set for under 0.3 mV at every corner} 1840 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C11 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 1 {name=l909 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 0 1830 0 1 {name=l910 sig_type=std_logic lab=enl}
+T {133 fF: returns the charge that the switch and header channels take from vr at enable, so a burst starts on the running rail} 40 1845 0 0 0.2 0.2 {}
