@@ -17,7 +17,7 @@ Xwindow vdd vss en_i en_b ibias sym_i win window
 * Oscillator and prescaler
 * ------------------------------------------------------------------------------
 Xcore   vdd vss en_i en_b ring_en ring_en_b ibias c0 c1 c2 c3 c4 p1 n1 p2 n2 vr core
-Xpre    vdd vss en_i en_b ring_en ring_en_b p1 n1 div prescaler
+Xpre    vdd vss en_i en_b p1 n1 div prescaler
 
 * ------------------------------------------------------------------------------
 * Output stage
