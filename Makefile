@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlist rtl test tx cal logic layout crossings mismatch clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ------------------------------------------------------------------------------
 # Netlists

@@ -3,6 +3,10 @@
 
 .include benches/fixture.spice
 
+* The DAC is judged on its schematic, so its own netlist comes in here; the
+* sign-off netlist holds the drawn core instead
+.include build/cells/dac.spice
+
 .param code=0
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}

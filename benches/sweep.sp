@@ -50,11 +50,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vc3 dc = $&level
   let level = supply * (1 - (floor($k / 16) - 2 * floor($k / 32)))
   alter vc4 dc = $&level
-  tran 5p 5.5n
+  tran 5p 6n
   let first = -1
   let last = -1
-  meas tran first when v(xtx.p2)=v(xtx.n2) cross=9
-  meas tran last when v(xtx.p2)=v(xtx.n2) cross=25
+  meas tran first when v(xtx.p2)=v(xtx.n2) cross=8
+  meas tran last when v(xtx.p2)=v(xtx.n2) cross=24
   if first < 0 or last < 0
     echo "point code = $k f_ghz = none"
     quit 1

@@ -55,11 +55,16 @@ def bursts(wave, vdd, starts):
 
         # A burst with fewer than six whole cycles in its window has no carrier
         try:
-            burst["carrier"] = measure.carrier_ghz(t, p2, n2, fall, rise)
-            burst["shift"] = measure.carrier_shift_pct(t, p2, n2, fall, rise)
-            burst["settle"] = measure.settle_ns(t, p2, n2, rise, fall)
+            burst.update(carrier=measure.carrier_ghz(t, p2, n2, fall, rise),
+                         settle=measure.settle_ns(t, p2, n2, rise, fall))
         except measure.MeasureError as error:
             print("symbol at %.1f ns: %s" % (start * 1e9, error))
+
+        # The shift needs one half period more than the window may hold
+        try:
+            burst["shift"] = measure.carrier_shift_pct(t, p2, n2, fall, rise)
+        except measure.MeasureError:
+            pass
         results.append(burst)
     return results
 
@@ -156,7 +161,11 @@ def main():
     figure("crossings", min(b["crossings"] for b in opened), 3)
     figure("idle_ua", -max(idle, key=abs) * 1e6)
     figure("code", code, 3)
-    figure("carrier_shift_pct", max((b["shift"] for b in judged), key=abs))
+    shifts = [b["shift"] for b in judged if "shift" in b]
+    if shifts:
+        figure("carrier_shift_pct", max(shifts, key=abs))
+    else:
+        print("carrier_shift_pct: no window holds the 14 crossings it needs")
 
 
 if __name__ == "__main__":

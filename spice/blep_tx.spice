@@ -2,8 +2,6 @@
 * blep_tx.spice : UWB transmitter macro, every analog block
 * ==============================================================================
 
-.include core.spice
-
 .subckt blep_tx vdd vss en ibias cal code0 code1 code2 code3 code4 sym data div txp txn
 
 * ------------------------------------------------------------------------------

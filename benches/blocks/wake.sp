@@ -2,6 +2,7 @@
 * ==============================================================================
 
 .include benches/fixture.spice
+.include spice/core.spice
 .include spice/blep_tx.spice
 
 * ------------------------------------------------------------------------------
