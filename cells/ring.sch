@@ -72,19 +72,19 @@ C {lab_pin.sym} 1100 30 0 1 {name=l37 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1060 0 0 0 {name=l38 sig_type=std_logic lab=enbl}
 C {lab_pin.sym} 1100 -30 0 1 {name=l39 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1100 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M12 L=0.25 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=M12 L=0.25 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l41 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1420 0 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1460 -30 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {keep-alive, tracks the code} 1480 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keep-alive, tracks the code; restores vr within a 10 ns hold} 1480 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M13 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l45 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 1780 0 0 0 {name=l46 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l47 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1820 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {replica of a ring PMOS} 1840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M17 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M17 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l49 sig_type=std_logic lab=k1}
 C {lab_pin.sym} -20 200 0 0 {name=l50 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 20 230 0 1 {name=l51 sig_type=std_logic lab=vss}

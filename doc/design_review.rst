@@ -95,3 +95,104 @@ The findings are listed in the order of their severity.
      - tx errors (division at code 31) at every corner. The prescaler block bench
        (benches/blocks/prescaler.sp, sine input through 100 ohm, schematic) divides up to 4.6 GHz
        at typical, short of 1.1 x f(31) = 4.9 GHz; the finding stays open.
+
+3 Second round
+==============
+
+The first transistor cut was simulated at the four corners and at two crossings, and the plan was
+revised and read again. Findings M1 to M6 come from those simulations, R11 to R15 from the second
+reading. The table gives each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 26 37
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The starving source leaves saturation above a 12 uA reference at ss, so f(31) is 3.51 to
+       3.57 GHz at the slow corners while f(0) is 3.93 GHz at fast_cold; R = 1.30 where 1.55 is
+       needed.
+     - high
+     - Ring redrawn for speed (no series device in stage 2, stage 1 on shared decoupled virtual
+       rails), starving source saturated at code 31, R at least 5 % above (4.3/3.7) S per corner.
+     - The a, S and R table in the design notes (ring_sweep.sp, schematic); cal range_low,
+       range_high and step at every corner on the extracted core, and range_high of
+       signoff/core.toml. The range is met with under 1 % of margin and the gate's 5 % is not
+       reached; range_high at slow_cold is the row at risk.
+   * - M2
+     - The driver's first inverter cannot pull up within a half period at ss and 1.7 V, so no
+       burst leaves at the slow corners (peak 24 and 26 mV).
+     - high
+     - Level restorer on each ring stage-2 output.
+     - benches/blocks/driver.sp on the running core at every corner and two crossings; tx peak at
+       every corner (109 to 213 mV on the extracted core).
+   * - M3
+     - The keep-alive held the starved rail at 1.5 V against 1.1 V running, so every burst started
+       slow and the six-cycle carrier read 1.5 to 3 % low.
+     - high
+     - Keep-alive holds the rail at its running voltage.
+     - ring_burst.sp and core_kick.sp at every corner (design notes section 4); tx
+       carrier_shift_pct where the window holds 14 crossings. The first burst after calibration
+       mode and the 100 Mpulse/s bursts still start on a rail that has not recovered.
+   * - M4
+     - The first burst left 10 ns after en, before the starving gate settled (correlation -0.55
+       at fast_cold).
+     - medium
+     - blep_cal holds cal high from en rising until its search ends (R15); the tx bench starts from
+       the settled bias and runs the ring in calibration mode before the first symbol.
+     - tx corr at every corner; benches/tx.sp sequence.
+   * - M5
+     - The prescaler divides only to 4.6 GHz at typical and fails at 4.0 GHz at slow_hot.
+     - medium
+     - See R13.
+     - Prescaler block benches (prescaler.sp on a sine, prescaler_ring.sp on the running core)
+       and tx division at code 31. Open: the first cut's prescaler is kept and does not divide at
+       code 31 at the slow corners; the restorer version divides a 5.6 GHz sine at typical but
+       miscounts on the running core.
+   * - M6
+     - cal took 466 s and tx 586 s at typical in CI, against 6 and 8 minutes.
+     - medium
+     - tx measures only the codes that the search counts (5 to 8 of 32); cal keeps the whole
+       sweep on shorter runs.
+     - Bench times recorded in the README. tx counts 5 to 8 codes; cal and the core bench on the
+       extracted netlist still take longer than their budgets.
+   * - R11
+     - The ceiling of R at a 2.5 % step was misstated, and the exponent differs between corners.
+     - high
+     - Gate evaluated per corner with each corner's own exponent.
+     - The a, S and R table in the design notes, schematic and extracted.
+   * - R12
+     - The pick was loaded and cal dropped on one clk edge, so a burst could follow the DAC step
+       from the last candidate within 20 ns.
+     - high
+     - The pick is applied with cal high, settled for 2 clk cycles and counted once more; cal_ok
+       comes from that count.
+     - Logic bench cases pick_counted_before_cal_falls and the cal monitor (code constant for
+       2 clk cycles before cal falls), tb/run_logic.sh, passing. benches/blocks/core_step.sp at
+       fast_cold, run on the second cut before its resets were widened: a one-LSB step settles
+       within 0.1 % in 66 ns, inside the 125 ns that the two settling cycles give.
+   * - R13
+     - The prescaler must divide at 1.1 x f(31) of the revised range, 5.5 GHz at typical and
+       6.3 GHz at fast_cold.
+     - high
+     - Restorer ahead of the first TSPC stage, div allowed up to 250 MHz.
+     - Logic bench case div_at_250_mhz, passing. The prescaler part is open, as for M5.
+   * - R14
+     - A cal edge inside an open window sent a malformed burst.
+     - medium
+     - The glue latches !cal with data at the rising edge of sym and gates both drives with it.
+     - Glue block bench (benches/blocks/glue.sp) with cal falling and rising 1 ns into a window:
+       cal_in_window_errors = 0 at tt on the schematic, 2 on the first cut's glue.
+   * - R15
+     - cal rose only after the en synchroniser, so bursts could leave at the reset code after en
+       rose, and an en pulse between clk edges was missed.
+     - medium
+     - cal is set asynchronously by rst_n low and by en low and cleared only by the end of a
+       search; an en pulse between clk edges is caught by its own flop and restarts the search.
+     - Logic bench cases en_low_at_reset, en_low_30ns_between_clk_edges and the cal monitor
+       (cal high at once when en or rst_n falls, cal falls only at the end of a whole search),
+       passing.
