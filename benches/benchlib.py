@@ -49,7 +49,7 @@ def write_deck(settings, body, name, params=None):
     return path
 
 
-def run_ngspice(settings, deck, minutes=15):
+def run_ngspice(settings, deck, minutes=38):
     workdir = settings["dir"]
     with open(os.path.join(workdir, ".spiceinit"), "w") as init:
         init.write(SPICEINIT)

@@ -106,7 +106,7 @@ def main():
     # The 100 Mpulse/s symbols run at typical only
     span = "250n" if typical else "166n"
     deck = write_deck(settings, "tx.sp", "tx", {"code": code, "wake": "%gn" % (WAKE * 1e9), "span": span})
-    run_ngspice(settings, deck, minutes=20)
+    run_ngspice(settings, deck, minutes=38)
 
     wave = read_wrdata(os.path.join(settings["dir"], "tx_bursts.txt"))
     symbols = bursts(wave, vdd, SLOW_SYM)

@@ -2,8 +2,8 @@
 BLEP design notes
 ==================
 
-1 Ring frequency against current
-================================
+1 First cut: ring frequency against current
+===========================================
 
 The ring's frequency depends on the current of its starving sources and, at a fixed current, on
 process, supply and temperature. Both were measured with benches/blocks/ring_sweep.sp before the
@@ -86,8 +86,8 @@ The first measurement, on the first ring (separate rails for the two stages, reg
 devices, starving sources of L = 0.5 um), gave an exponent of 0.77 to 0.99 and a spread of
 -15.8 % to +16.9 %, a ratio of 1.39. That ring was changed for the reasons given in section 3.
 
-2 DAC sizing
-============
+2 First cut: DAC sizing
+=======================
 
 The step at code 0 is (1 + 1/NB)^a - 1. With the exponent of 0.58 near code 0 at typical, a base
 of NB = 35 units gives a step of 1.6 %, and the measured largest step over the codes is 1.60 % at
@@ -100,7 +100,305 @@ any current, and code 0 at fast_cold lies above 3.7 GHz. The DAC cannot absorb t
 more speed at the slow corners, which the first cut does not have, so range_high, range_low,
 carrier and function stay open at the corners (signoff/pending).
 
-3 Design failures
+3 Second cut: range on the schematic
+====================================
+
+The first cut's ring saturated near 3.6 GHz at the slow corners, because its starving source left
+saturation and stage 1's series devices and the wire estimate cost speed. The second ring keeps
+two stages of cross-coupled differential inverters, puts stage 2 straight on the starved rail,
+and cuts stage 1 in the hold with one shared 400 um header (virtual rail a1) and one shared
+150 um low-Vt footer (virtual rail b1). Two starving sources of 500/0.25 um, each behind a 300 um
+switch, feed the rail vr, and a replica stack on a 12 um keep-alive holds vr near its running
+voltage between bursts. The DAC has a base of 38 units and binary bits of 1 to 16 units
+(nfet_01v8 of 1.6/4 um, 4.5 uA each at typical), summed into a 69.6/0.25 um PMOS diode, so the
+ring sources carry 14.4 times the DAC current.
+
+The following table gives the continuous frequency and the range figures of the core with the
+first cut's next-stage input devices as loads (benches/blocks/ring_sweep.sp, schematic, codes
+measured 6 to 12 ns after enable). The exponent a is taken between codes 0 and 1, between codes
+30 and 31, and over the whole range; R is f(31)/f(0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f(0) GHz
+     - f(16) GHz
+     - f(31) GHz
+     - step at code 0
+     - a(0)
+     - a(31)
+     - a
+     - R
+     - source headroom at code 31
+     - unstarved GHz (x f(31))
+   * - tt
+     - 3.241
+     - 4.377
+     - 5.071
+     - 2.43 %
+     - 0.92
+     - 0.53
+     - 0.75
+     - 1.565
+     - 285 mV
+     - 6.50 (1.28)
+   * - slow_hot
+     - 2.969
+     - 3.930
+     - 4.436
+     - 2.48 %
+     - 0.94
+     - 0.39
+     - 0.67
+     - 1.494
+     - 186 mV
+     - 5.18 (1.17)
+   * - slow_cold
+     - 2.788
+     - 3.735
+     - 4.322
+     - 2.32 %
+     - 0.88
+     - 0.46
+     - 0.73
+     - 1.550
+     - 165 mV
+     - 5.17 (1.20)
+   * - fast_cold
+     - 3.663
+     - 4.950
+     - 5.736
+     - 2.41 %
+     - 0.92
+     - 0.53
+     - 0.75
+     - 1.566
+     - 416 mV
+     - 8.03 (1.40)
+
+S, the fast_cold frequency over the slower slow corner at the same code, is 1.314 at code 0,
+1.325 at code 16 and 1.327 at code 31. The range needs R of at least (4.3/3.7) S = 1.54 at the
+slowest corner, and slow_cold reaches 1.550. The design gate asked for 5 % more, (4.3/3.7) S x 1.05
+= 1.62, and no corner reaches it. The specification's rows are met on this schematic with
+margins of 1.0 % at the bottom (3.663 GHz against 3.7 GHz at fast_cold, code 0) and 0.5 % at the
+top (4.322 GHz against 4.3 GHz at slow_cold, code 31), and the largest step is 2.48 % at
+slow_hot. The sources stay in saturation at code 31 at every corner. The unstarved speed is
+1.17 x f(31) at slow_hot, short of the 1.2 asked, which is why a(31) falls to 0.39 there. These
+margins leave no room for a heavier load, and the range rows are judged on blep_tx with its real
+next stages, so any load the restorers add to p1, n1, p2 and n2 moves them.
+
+4 Burst start and enable kick
+=============================
+
+The enable kick and the rail dip at start were measured with benches/blocks/core_kick.sp and
+benches/blocks/ring_burst.sp (schematic, code 16). When the ring starts, the starving sources
+leave triode for saturation and their channel charge pulls the starving gate down by 1.8 to
+2.7 mV, so the ring ran 1.0 to 1.7 % fast for about 30 ns after each enable. A dummy PMOS of
+190/0.25 um (M60) on the footer's enable, with its gate on pbias, forms its channel at the same
+moment and cancels that charge at every corner. The following table gives the kick and the
+frequency 5 ns after enable against the settled frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kick before
+     - error before
+     - kick after
+     - error after
+   * - tt
+     - -2.34 mV
+     - +1.43 %
+     - +0.02 mV
+     - -0.02 %
+   * - slow_hot
+     - -2.02 mV
+     - +1.03 %
+     - +0.15 mV
+     - -0.08 %
+   * - slow_cold
+     - -1.83 mV
+     - +1.25 %
+     - +0.21 mV
+     - -0.16 %
+   * - fast_cold
+     - -2.74 mV
+     - +1.66 %
+     - -0.10 mV
+     - +0.07 %
+
+At start the switch and header channels and the recharge of a1 take charge from vr, which dipped
+by about 175 mV. A 133 fF MIM (C11) from the footer's enable to vr gives that charge back. The
+following table gives the burst figures of the final core (ring_burst.sp, code 16, a 2.4 ns
+burst), against the first half period's aim of 3 % and the carrier's aim of 1 % from the
+continuous frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first half period
+     - second half period
+     - carrier against continuous
+     - carrier shift
+     - settle to 90 %
+     - hold rail
+   * - tt
+     - +4.6 %
+     - +2.6 %
+     - -0.25 %
+     - -0.09 %
+     - 0.51 ns
+     - 1.44 V
+   * - slow_hot
+     - +6.6 %
+     - +3.7 %
+     - -0.91 %
+     - -0.55 %
+     - 0.64 ns
+     - 1.38 V
+   * - slow_cold
+     - +2.7 %
+     - +1.4 %
+     - -0.30 %
+     - -0.22 %
+     - 0.63 ns
+     - 1.37 V
+   * - fast_cold
+     - +4.2 %
+     - +2.4 %
+     - -0.03 %
+     - -0.03 %
+     - 0.42 ns
+     - 1.44 V
+
+The carrier is within 1 % of the continuous frequency at every corner. The first half period
+still misses its 3 % aim at tt, slow_hot and fast_cold, and the carrier shift is 0.55 % at
+slow_hot against 0.5 %. The C11 size was fitted with the footer driver at 16/8 um, and the
+driver was then doubled to keep the start fast with M60 and C11 on its output, which moved the
+first half period at slow_hot from 2.9 % to 6.6 %.
+
+5 Layout and extraction
+=======================
+
+layout/core.tcl draws the core in Magic from the netlisted leaves, reading every width, length,
+finger count and unit count from build/cells/ring.spice and build/cells/dac.spice. Each of the
+eight ring inverters is one column with its PMOS over its NMOS on shared poly fingers and one
+short output strap, the two stages are mirrored about the axis of the differential pair, and the
+ring nodes run on metal3. The starving sources, switches and keep-alive sit in a row of their own
+above the rails. The DAC's 69 units are a common-centroid array of 7 rows by 11 columns with the
+unit of bit 0 at the centre, every other bit in pairs mirrored about it, and a ring of dummies; the
+reference diode has the units' length. The 40 pF on the starving gate is four 71 x 71 um MIM
+plates whose bottom plate is the pbias sheet. The core measures 273 x 148 um
+(doc/core_layout.png, written by layout/plot.py from the GDS that signoff writes).
+
+The first layout, with each device drawn by the kit's generator and joined through a routing
+channel, put 41 to 47 fF on each ring node and ran 26 % slow at typical. The following table
+gives the extracted capacitance of the final layout (signoff extract, capacitance only) against
+the schematic's estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - estimate
+   * - p1, n1, p2, n2
+     - 16.1, 17.8, 16.4, 16.4 fF
+     - 15 fF each
+   * - pbias
+     - 2.13 pF (1.8 pF to vdd)
+     - 10 fF
+   * - DAC base, bits 4 to 0
+     - 75, 39, 37, 21, 8 and 6 fF
+     - 10 fF each
+
+The extracted core runs within 0.3 % of the schematic at slow_hot, 1 to 2 % slower at typical
+and slow_cold, and about 7 % slower at fast_cold (the tx bench's search on both netlists at the
+same codes). The fast_cold figure is larger than the wiring explains and its cause was not found;
+it moves the bottom of the range down, which helps range_low. The DAC branches carry more wire
+than estimated, which only adds charge to a code step.
+
+6 Crossings and mismatch
+========================
+
+`make crossings` runs the ring, driver, prescaler, glue and window benches at slow_cold and at
+the crossings ff_1v7_hot (ff, 1.7 V, 70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and
+C) and ff_1v9_cold (ff, 1.9 V, 0 C, high R and C), and `make mismatch` runs the tx bench at
+typical with 10 fixed-seed mismatch samples (sweeps/mismatch.toml). Neither was run on the final
+cut, and both stand in signoff/pending. The runs made at the crossings on earlier cuts are
+recorded here as they were made.
+
+The ring sweep (benches/blocks/ring_sweep.sp, schematic, the second cut with 2 um resets and a
+base of 36 units) gave f(0), f(31) and the largest step at the crossings as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f(0) GHz
+     - f(31) GHz
+     - largest step
+   * - ff_1v7_hot
+     - 3.380
+     - 5.154
+     - 2.58 %
+   * - ss_1v9_cold
+     - 3.335
+     - 5.058
+     - 2.41 %
+   * - ff_1v9_cold
+     - 3.649
+     - 5.792
+     - 2.57 %
+
+The driver on the running core (benches/blocks/driver.sp, schematic, the final driver on the
+ring before its keep-alive was doubled) drove its pair gates rail to rail at every corner and at
+the crossings it was run at. The following table gives the code near 4 GHz, the gate duty over
+both bursts with the first half period included, and the peak into 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code and frequency
+     - gate duty
+     - peak
+   * - tt
+     - 14, 4.02 GHz
+     - 48.4 to 52.8 %
+     - 162 mV
+   * - slow_hot
+     - 23, 4.06 GHz
+     - 28.4 to 58.3 %
+     - 118 mV
+   * - slow_cold
+     - 28, 4.04 GHz
+     - 12 to 93 %
+     - 119 mV
+   * - fast_cold
+     - 6, 3.98 GHz
+     - 47.5 to 52.9 %
+     - 195 mV
+   * - ff_1v7_hot
+     - 11, 4.05 GHz
+     - 30.4 to 49.1 %
+     - 130 mV
+   * - ss_1v9_cold
+     - 15, 4.01 GHz
+     - 46.7 to 51.9 %
+     - 157 mV
+   * - ff_1v9_cold
+     - 8, 4.03 GHz
+     - 39.6 to 48.6 %
+     - 182 mV
+
+The duty misses 45 to 55 % in the first half period at slow_hot and the ff crossings and over
+the whole burst at slow_cold, code 28. The tx bench still sends every symbol with its sign at
+the four corners.
+
+7 Design failures
 =================
 
 Each failure below was met in a simulation of the schematic and is kept with its cause and fix.
@@ -166,3 +464,137 @@ Settling measured on the held level
   Cause: the settle measurement counted the held, fully unbalanced reset level as amplitude and
   returned 0 ns.
   Fix: only half cycles after the first crossing count.
+Mode hopping in the new ring
+  Cause: with the latch PMOS at 3 um against a 32 um main PMOS, the amplitude dipped and the
+  frequency jumped by up to 27 % between neighbouring currents.
+  Fix: latch PMOS of 4.5 um, and the sweep measures after 6 ns with a second window as a check.
+
+Ring stalled at mid-rail
+  Cause: with the latch at 4/4 um or 8/2 um, or a 6 um low-Vt latch NMOS against an 8 um main
+  NMOS, the ring sat at mid-rail drawing crowbar current and never oscillated.
+  Fix: latch NMOS kept at three quarters of the main NMOS.
+
+Series devices of stage 1 cost speed
+  Cause: shared 96/48 um header and footer on stage 1 cost 17 % of the unstarved speed.
+  Fix: a 400 um header and a 150 um low-Vt footer, which cost 3 to 6 %. Stage 2 has no series
+  device.
+
+Decoupled rail integrated the start charge
+  Cause: with 20 pF of MIM on vr the rail balanced charge over the whole 20 ns cycle, header
+  recharge included, so the burst rail sat about 40 mV low and bursts ran 12 % slow.
+  Fix: no decoupling on vr.
+
+Footer released before the header
+  Cause: enl rose about 100 ps before enbl fell, so stage 1 left the hold with p1 and n1 both low
+  and the first transition was slow.
+  Fix: a two-inverter buffer for enbl, with enl taken from enbl.
+
+Enable buffer too slow
+  Cause: the switch and header gates hold about 2 pF, and a single 24 um inverter left the
+  sources on about 300 ps after the ring stopped, which kicked vr up.
+  Fix: a 100/80 um final inverter.
+
+Rail collapse in the hold
+  Cause: without a keep-alive the stop transient drained vr from 1.42 V to 0.8 V.
+  Fix: a 12 um keep-alive from pbias into an 8/4 um replica stack.
+
+Hold collapse at fast_cold
+  Cause: the falling enl edge kicked b1 and n1 to -0.25 V, and a 2 um n1 reset could not restore
+  them, so the hold rail fell to 0.61 V.
+  Fix: low-Vt footer with 4 um resets. The hold rail is now 1.39 to 1.43 V at every corner.
+
+Mirror output resistance compresses the range
+  Cause: at the slow corners the L = 0.25 um sources deliver up to 10 % less than their width
+  ratio at the top codes, so the exponent falls to about 0.4 at code 31.
+  Fix: none kept. L = 0.5 um moved the whole range up 12 % and left 1 % of settling drift.
+
+Diode shorter than the units
+  Cause: the 10 uA diode had L = 2 um against units of L = 4 um, so the unit current depended on
+  the short-channel difference, and making the lengths equal at the same W/L cut the DAC current
+  by 14 %.
+  Fix: diode of L = 4 um and W = 3.4 um, and the PMOS diode widened to 71 um, which sets the
+  range between 3.68 GHz (fast_cold, code 0) and 4.32 GHz (slow_cold, code 31).
+
+Ring wiring three times its budget in the first layout
+  Cause: terminal bars spanning whole device slots and crossing the other terminal's strips,
+  stubs side by side and ring nodes running about 25 um across the half-rows gave 41 to 47 fF
+  on each ring node, and the extracted ring ran 26 % slow at tt.
+  Fix: each inverter drawn as one column with the PMOS over the NMOS on shared fingers and one
+  short output strap, ring nodes on metal3, large devices in a row of their own. Extracted,
+  15.2 to 17.7 fF a node and the schematic's speed.
+
+Restorers designed for too low a swing
+  Cause: two attempts at the driver and prescaler restorers took a ring swing of 0 to 0.9 V,
+  where a regular PMOS has 3.5 uA/um at ss and 0 C. A plain inverter chain, a cross-coupled
+  PMOS restorer, a clamped capacitive level shift and an AC-coupled self-biased inverter all
+  failed at slow_cold and 4.5 GHz.
+  Fix: the new ring swings from 0 to 1.17 V (p1) and 1.31 V (p2) at slow_cold, and the restorers
+  were designed on that swing, driven by the real core.
+
+Hold collapse after some bursts
+  Cause: when a burst ended with n1 low, the footer's turn-off kick pulled b1 and n1 below ground
+  through M26, and stage 2 then fought its latch and pulled vr down to 0.7 V for the whole hold.
+  The next burst started late and too short for a carrier (slow_hot, code 21, in the tx bench).
+  Fix: M55, an 8 um PMOS that precharges b1 to vdd while the ring is held, so n1 is never dragged
+  low. ring_hold.sp shows n1 on the rail after eight bursts ending at every phase.
+
+Enable kick on the starving gate
+  Cause: at enable the starving sources leave triode for saturation, and their channel charge and
+  Cgd pulled pbias down by 1.8 to 2.7 mV. A 53 fF MIM from the footer's enable tracked the supply
+  but not the overdrive and left -0.76 mV at fast_cold.
+  Fix: M60, a dummy PMOS source of 190/0.25 um on that enable, under 0.22 mV at every corner.
+
+Rail dip at start
+  Cause: the switch and header channels and the a1 recharge take charge from vr at enable, so the
+  rail dipped about 175 mV and the first half period ran 16 to 20 % long.
+  Fix: C11, 133 fF from the footer's enable to vr. 295 fF overshoots (carrier +2.6 %).
+
+Sweep read the kick
+  Cause: a sweep that measures a few ns after enable read the kick, 1 to 2 % high.
+  Fix: the kick is cancelled at its source. Before M60 the range looked 1 % wider than it was.
+
+Driver restorer too weak for the ring's swing
+  Cause: with a PMOS of 1.3 to 2 um the first inverter's output reached only 1.2 to 1.5 V at
+  4 GHz, and the narrow pulses shrank along the chain until the pair gates stopped.
+  Fix: restorer of low-Vt n 2 um and p 4.5 um, the following stages at a fanout of 2 or less
+  with p about three times n.
+
+Driver latch fight while the ring is held
+  Cause: a held p2 that sagged to the restorer's trip point left the restorer outputs mid-level,
+  and the cross-coupled latches fought the buffers (6 mA while held).
+  Fix: each restorer behind its own header on ring_en_b and footer on ring_en, with keepers that
+  set the held state.
+
+Duty error common to both pair gates
+  Cause: the restorer's trip against the middle of the ring's swing moves with the PMOS to NMOS
+  ratio, so both gates ran at 43 % at fast_cold, which a latch at the gates cannot correct.
+  Fix: a weak latch (0.5/1.2 um) between the restorer outputs as well as one at the pair gates.
+
+Driver tail out of headroom
+  Cause: with low-Vt pairs of 10 um the tail node fell to 0.15 V at slow_hot, the tail source
+  went into triode and gave 3 mA.
+  Fix: pairs of 20 um and a tail source of 584/0.5 um from a 50 uA diode, 7.3 mA.
+
+Prescaler restorer miscounted on the running ring
+  Cause: a prescaler with the driver's restorer on p1 divided a 5.6 GHz sine at typical, but on
+  the running core it divided by about 48 at code 31, its clock falling only to 0.4 V at
+  slow_cold, and its 7 fF load on p1 and n1 slowed the ring by about 4 %.
+  Fix: not found in time. The first cut's prescaler is kept, with its 3 fF input.
+
+Malformed burst on a cal edge
+  Cause: the glue gated the drives with the live cal, so cal falling 1 ns into a window started
+  a burst mid-window (the glue bench's new case failed twice on the first cut's glue).
+  Fix: !cal is latched with data at the rising edge of sym, and the drives use the latched copy.
+
+Calibration started on an en pulse before it was seen
+  Cause: with cal set asynchronously, the search could start on the next clk edge from a cal
+  raised by an en pulse, before the synchroniser had seen the pulse, and then restart.
+  Fix: the search starts only from the pending flag that the synchronised restart sets.
+
+First burst after calibration slow
+  Cause: C11 pulls vr down when the ring stops, and the 12 um keep-alive needed about 13 ns to
+  restore it. A burst 10 ns after cal fell ran 1.5 % slow, and its pulse correlated with the
+  others at only -0.64 to -0.73 (tx, slow_cold, extracted core); the 100 Mpulse/s bursts at
+  typical ran 3 % slow and lost their sign.
+  Fix: keep-alive of 24 um with its replica doubled (16 um PMOS, 8 um low-Vt NMOS). At
+  slow_cold the correlation is -0.991 and at slow_hot -0.976.
