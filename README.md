@@ -26,56 +26,65 @@ divided by 32.
 
 ## 1 Results
 
-The table gives the state of every row of the specification. Every figure comes from the
-schematic (xschem netlists, estimated wire loads, no extraction) and names the run that made it.
-The core is not drawn yet, so no figure is from an extracted layout, and the model does not
-exist yet. Rows that are not met stand in signoff/pending with their reasons.
+The table gives the state of every row of the specification. The core (ring, DAC, starving
+mirror and its decoupling) is drawn (layout/core.tcl, doc/core_layout.png) and passes DRC and
+LVS. Every blep_tx figure below runs on the core's extracted netlist (capacitance only) with the
+other blocks on their schematics, and the last column names the bench and the netlist. The figures
+come from `signoff sim` of one bench at one corner on the final cut (2026-12-21, this machine):
+`signoff/blep.toml` benches tx, cal, dac and idle, and `signoff/core.toml` bench core. The model
+does not exist yet. Rows that are not met stand in signoff/pending with their reasons.
 
-The figures below come from `signoff run signoff/blep.toml` on the schematic (benches cal, tx,
-dac and idle, 2026-12-20 run on this machine). Rows marked open are in signoff/pending.
+| row | limit | tt | slow_hot | slow_cold | fast_cold | state | run, source |
+|---|---|---|---|---|---|---|---|
+| function_tt (tx.errors) | 0 | 0 | | | | met | tx, extracted core |
+| function (tx.errors) | 0 | 0 | 1 | 1 | 0 | open: no division at code 31 at ss | tx, extracted core |
+| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.023 | 3.949 | 4.025 | 4.040 | met | tx, extracted core |
+| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.180 | 2.980 | 2.747 | 3.433 | met | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.083 | 4.472 | 4.319 | 5.677 | met, 0.4 % margin at slow_cold | cal, extracted core |
+| step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.38 | 2.28 | 2.34 | met | cal, extracted core |
+| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.092 | 4.485 | 4.333 | 5.684 | met | core, extracted |
+| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst of 30) | | | | met | dac, schematic |
+| startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.622 | 0.630 | 0.409 | met | tx, extracted core |
+| peak (tx.peak_mv) | at least 100 mV | 162.0 | 107.1 | 123.5 | 212.7 | met | tx, extracted core |
+| correlation (tx.corr) | -1.0 to -0.9 | -0.995 | -0.976 | -0.991 | -0.995 | met | tx, extracted core |
+| energy (tx.energy_pj) | at most 80 pJ | 77.1 | | | | met | tx, extracted core |
+| energy_100 (tx.energy100_pj), stretch | at most 80 pJ | 70.0 | | | | met | tx, extracted core |
+| disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 0.46 | 0.038 | 0.038 | 5.65 | missed at fast_cold | idle, extracted core |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met | logic, Icarus |
+| logic_bench, spectral rows, model_agreement | | | | | | open: no model |  |
+| setup, hold and routing of blep_cal | | | | | | open: no flow |  |
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | state |
-|---|---|---|---|---|---|---|
-| function_tt (tx.errors) | 0 | 0 | | | | met |
-| function (tx.errors) | 0 | 0 | 8 | 8 | 0 | open |
-| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 3.908 | 3.482 | 3.416 | 3.875 | open |
-| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.435 | 2.979 | 2.980 | 3.927 | open |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 4.459 | 3.574 | 3.508 | 5.334 | open |
-| step (cal.step_max_pct) | at most 2.5 % | 1.58 | 1.42 | 1.31 | 1.61 | met |
-| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.894 (worst of 30) | | | | met |
-| startup (tx.settle_ns) | at most 1.0 ns | 0.403 | 0.441 | 0.449 | 0.410 | met |
-| peak (tx.peak_mv) | at least 100 mV | 142.1 | 23.7 | 26.1 | 173.2 | open |
-| correlation (tx.corr) | -1.0 to -0.9 | -0.989 | -0.987 | -0.997 | -0.551 | open |
-| energy (tx.energy_pj) | at most 80 pJ | 63.1 | | | | met |
-| energy_100 (tx.energy100_pj), stretch | at most 80 pJ | 55.9 | | | | met |
-| disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 0.33 | 0.025 | 0.025 | 3.84 | missed at fast_cold |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met |
-| logic_bench, spectral rows, model_agreement | | | | | | open: no model |
-| setup, hold and routing of blep_cal | | | | | | open: no flow |
+The tx bench also prints, unjudged, the picked code (11, 18, 23 and 7), the window
+(1.98 ns at fast_cold, just under the 2.0 ns of the window budget, to 2.26 ns at slow_cold), the crossings in the shortest window (13 or 14) and the supply current between
+bursts (304 uA at typical). carrier_shift_pct needs 14 crossings in a window, which only
+slow_cold (0.39 %) and fast_cold (-0.65 %) give; ring_burst.sp shows the shift of a 2.4 ns
+burst at every corner (design notes section 4). The core configuration's own run of its bench
+reads the core alone with its real next stages, slightly faster than blep_tx in calibration
+mode. At the slow corners every symbol leaves with the right sign, but the prescaler (the first
+cut's) gives no div edge at code 31, so function stays open there.
 
-At the slow corners the driver's input inverters do not switch on the ring's swing, so no burst
-is sent, and the ring saturates near 3.6 GHz. The figures that the tx bench prints without a row
-are, at typical: code 12, window 2.127 ns, 14 crossings in the window, and 328 uA drawn between
-bursts (the DAC's standing current, the window's bias and the driver's bias leg). The prescaler
-divides by 32 at code 31 at every corner in the tx bench. Its block bench
-(benches/blocks/prescaler.sp, sine input through 100 ohm) divides up to 4.6 GHz at typical, short
-of the 4.9 GHz that 1.1 x f(31) asks for.
+The runs are long on the extracted core. With the four corners side by side on this machine, cal
+took 14.5 minutes at slow_hot, 16 at slow_cold, 17 at typical and 20.5 at fast_cold, and tx about
+10 to 16 minutes a corner, against the 6 and 8 minutes the architecture budgets.
 
 ## 2 Set-up
 
-The tools are ngspice 45, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, with Python
-3 and numpy. The project needs `signoff`, the sign-off command installed on the design machines;
-only its last line SIGNOFF PASS means signed off.
+The tools are ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 kit under
+`$PDK_ROOT`, with Python 3 and numpy. The project needs `signoff`, the sign-off command installed
+on the design machines; only its last line SIGNOFF PASS means signed off.
 
 ```
 python3 -m pip install pytest numpy
 make all
 ```
 
-`make test` runs the measurement tests and the logic bench (pytest). `make tx` and `make cal` run
-the two command benches at one corner (`CORNER=tt` by default) through `signoff sim`, and
-`signoff run signoff/blep.toml` runs every bench at every corner. `bash .ci/run` does all of it
-from a clean tree; on this 8-core machine it took 728 s (12 minutes) from a fresh clone, most of it in `signoff run`.
+`make all` netlists the leaves, builds the logic and draws the core (`make layout`). `make test`
+runs the measurement tests and the logic bench (pytest). `make tx` and `make cal` run the two
+command benches at one corner (`CORNER=tt` by default) through `signoff sim`, and
+`signoff run signoff/blep.toml` and `signoff run signoff/core.toml` run every bench at every
+corner. `make crossings` runs each block's bench at the crossings of the ranges and `make
+mismatch` the tx bench with 10 mismatch samples, both outside CI. `bash .ci/run` does the build,
+the tests and both sign-off runs from a clean tree.
 
 ## 3 Ports
 
@@ -93,17 +102,54 @@ The analog macro blep_tx has these ports. Digital levels are 0 and VDD.
 | div | out | ring frequency divided by 32, rail to rail |
 | txp, txn | out | differential output into the 50 ohm load |
 
-The calibration logic blep_cal (rtl/blep_cal.sv) has the ports clk, rst_n, en, cal_req, div,
-cal, code[4:0], busy and cal_ok.
+The calibration logic blep_cal (rtl/blep_cal.sv) has these ports.
 
-## 4 Files
+| port | dir | description |
+|---|---|---|
+| clk | in | 16 MHz reference |
+| rst_n | in | asynchronous reset, released synchronously |
+| en | in | the macro's enable |
+| cal_req | in | starts a calibration |
+| div | in | prescaler output, up to 250 MHz |
+| cal | out | set at once by rst_n low or en low, cleared only when a search ends |
+| code[4:0] | out | DAC code, held between calibrations |
+| busy | out | high while cal is high, and from a request until the code is final |
+| cal_ok | out | the picked code's own count within 8 of 500 |
+
+## 4 Calibration sequence
+
+blep_cal drives cal high at once whenever rst_n or en is low, so the glue sends no burst while
+the macro is disabled or the bias is cut. When en rises, cal stays high and the ring runs in
+calibration mode. The bias network settles within 0.55 us of en rising (benches/blocks/wake.sp,
+schematic, starving gate within 0.2 mV of its final value: 478 ns at tt, 545 ns at slow_hot,
+523 ns at slow_cold and 448 ns at fast_cold). The search starts 16 clk cycles (1 us) after en
+rises, after a reset with en high, or on a rising edge of cal_req.
+
+The search takes nine steps of 69 clk cycles each, 38.8 us in all. Each step applies a code,
+waits 2 cycles, counts div for 64 cycles and reads the count back. Five steps set the bits from 4
+down to 0, keeping a bit while the count is below 500. Three steps count the final code and its
+two neighbours, and the one nearest 500 is kept, the lower one on a tie. The last step counts the
+picked code once more with cal still high, and cal_ok comes from that count. Only then does cal
+fall, so no burst sees the code change. If en falls during a search, the search stops, the code
+returns to the last picked one, and a new search starts 16 cycles after en returns. An en low
+pulse shorter than a clk period is caught by its own flop and restarts the search the same way.
+
+Bursts are sent only while cal is low. The glue latches cal together with data at the rising edge
+of sym, so a cal edge inside an open window neither starts nor cuts a burst.
+
+## 5 Files
+
+The tree holds the following folders.
 
 | folder | holds |
 |---|---|
 | cells/ | xschem leaves: ring, dac, window, glue, driver, shaper, prescaler |
 | spice/ | core.spice (ring and DAC) and blep_tx.spice (every block) |
-| benches/ | the cal and tx command benches, the dac and idle decks, block benches in blocks/ |
+| layout/ | core.tcl, the Magic script that draws the core, and plot.py |
+| benches/ | the cal and tx command benches, the dac, idle and core decks, block benches in blocks/ |
 | rtl/, tb/ | blep_cal.sv, its self-checking bench, reset test and table search |
 | scripts/ | waveform measurements, with tests in tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review record and design notes |
+| tests/ | measurement and logic tests, test inputs in cases/, planted faults in faults/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| sweeps/ | the mismatch configuration run by make mismatch |
+| doc/ | design review record, design notes and the layout picture |
