@@ -65,7 +65,10 @@ cut's) gives no div edge at code 31, so function stays open there.
 
 The runs are long on the extracted core. With the four corners side by side on this machine, cal
 took 14.5 minutes at slow_hot, 16 at slow_cold, 17 at typical and 20.5 at fast_cold, and tx about
-10 to 16 minutes a corner, against the 6 and 8 minutes the architecture budgets.
+10 to 16 minutes a corner, against the 6 and 8 minutes the architecture budgets. `bash .ci/run`
+on a fresh clone took 2969 s (49 minutes) on this 8-core machine, over the 30 minutes aimed at:
+signoff/blep.toml ended SIGNOFF OPEN (every failing row pending, both faults caught) and
+signoff/core.toml SIGNOFF PASS (DRC, LVS, range_high and its fault).
 
 ## 2 Set-up
 
