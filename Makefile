@@ -99,7 +99,7 @@ tx: netlist rtl
 # every block's shortest bench at the crossings of the supply, temperature,
 # process and passive ranges; make -j8 crossings runs them side by side
 CROSSINGS     := slow_cold ff_1v7_hot ss_1v9_cold ff_1v9_cold
-CROSS_BENCHES := ring_sweep driver prescaler glue window
+CROSS_BENCHES := ring_sweep driver prescaler prescaler_ring glue window
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
 
 crossings: $(CROSS_RUNS)

@@ -92,9 +92,8 @@ The findings are listed in the order of their severity.
      - The TSPC prescaler must divide at 1.1 x f(31), about 6.3 GHz at fast_cold.
      - open risk
      - First bench to show it.
-     - tx errors (division at code 31) at every corner. The prescaler block bench
-       (benches/blocks/prescaler.sp, sine input through 100 ohm, schematic) divides up to 4.6 GHz
-       at typical, short of 1.1 x f(31) = 4.9 GHz; the finding stays open.
+     - tx errors (division at code 31) at every corner. See M5 and R13 for the prescaler that
+       now divides at 1.1 x f(31).
 
 3 Second round
 ==============
@@ -148,11 +147,11 @@ reading. The table gives each finding with its fix and the test or run that cove
    * - M5
      - The prescaler divides only to 4.6 GHz at typical and fails at 4.0 GHz at slow_hot.
      - medium
-     - See R13.
-     - Prescaler block benches (prescaler.sp on a sine, prescaler_ring.sp on the running core)
-       and tx division at code 31. Open: the first cut's prescaler is kept and does not divide at
-       code 31 at the slow corners; the restorer version divides a 5.6 GHz sine at typical but
-       miscounts on the running core.
+     - See R13; stage 1's output pull-up of 1.68 um and a low-Vt buffer NMOS.
+     - Prescaler block benches (prescaler.sp on a sine, prescaler_ring.sp on the running core
+       at codes 0 and 31 and at code 31 with the reference raised by 1.7), at the four corners
+       and the three crossings, and tx division at code 31 at the four corners. Figures in the
+       design notes, section 6.
    * - M6
      - cal took 466 s and tx 586 s at typical in CI, against 6 and 8 minutes.
      - medium
@@ -179,8 +178,11 @@ reading. The table gives each finding with its fix and the test or run that cove
      - The prescaler must divide at 1.1 x f(31) of the revised range, 5.5 GHz at typical and
        6.3 GHz at fast_cold.
      - high
-     - Restorer ahead of the first TSPC stage, div allowed up to 250 MHz.
-     - Logic bench case div_at_250_mhz, passing. The prescaler part is open, as for M5.
+     - Restorer ahead of the first TSPC stage (input inverters on p1 and n1, then a toggle set
+       by the p1 peaks and reset by the n1 peaks), div allowed up to 250 MHz.
+     - Logic bench case div_at_250_mhz, passing. prescaler_ring.sp divides by 32 at code 31 with
+       the reference raised, at 1.11 x f(31) (slow_hot) to 1.26 x f(31) (fast_cold), schematic;
+       design notes section 6.
    * - R14
      - A cal edge inside an open window sent a malformed burst.
      - medium

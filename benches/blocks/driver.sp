@@ -28,7 +28,7 @@ Vsn1 n1 dn1 0
 Xdrv vdrv 0 en en_b ring_en ring_en_b ibias dp2 dn2 drive_a drive_b txp txn driver
 Xshp vdrv txp txn shaper
 Rload txp txn 50
-Xpre vdd 0 en en_b ring_en ring_en_b dp1 dn1 div prescaler
+Xpre vdd 0 en en_b dp1 dn1 div prescaler
 Xdiv div vdd 0 dff_load
 
 * ------------------------------------------------------------------------------

@@ -7,6 +7,8 @@
 .include spice/core.spice
 
 .param code=31
+* reference scale, raised for the check at 1.1 x f(31)
+.param iscale=1
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -29,7 +31,7 @@ Rload txp txn 50
 * ------------------------------------------------------------------------------
 
 Vdd   vdd 0 {vdd}
-Iref  vdd ibias {ibias_ua*1u}
+Iref  vdd ibias {ibias_ua*1u*iscale}
 Ven   en_s  0 0
 Venb  enb_s 0 {vdd}
 Vre   re_s  0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
@@ -58,8 +60,45 @@ Xic4  c4_s  c4        vdd 0 bench_inv
 .control
 set num_threads=1
 set failed = 0
-foreach point 0 31
-  alterparam code = $point
+* point 99 is code 31 with the reference raised until the ring runs at
+* 1.11 x f(31) of the corner or above, found in steps of 0.05 on 12 ns runs
+* (1.11 so that the ratio over the long run stays at 1.1 or above)
+set f31v = 0
+foreach point 0 31 99
+  if $point = 99
+    alterparam code = 31
+    let target = 1.11*$f31v
+    set target_v = "$&target"
+    set sv = 1.3
+    set found = 0
+    while $found = 0
+      alterparam iscale = $sv
+      reset
+      save v(p1) v(n1)
+      tran 2p 12n 0 4p
+      let c0 = -1
+      let c1 = -1
+      meas tran c0 when v(p1)=v(n1) rise=1 from=6n
+      meas tran c1 when v(p1)=v(n1) rise=21 from=6n
+      let ftry = 20e-9/(c1 - c0)
+      if c0 > 0 and c1 > 0 and ftry >= $target_v
+        set found = 1
+      else
+        let snext = $sv + 0.05
+        set sv = "$&snext"
+        if snext > 2.5
+          echo "prescaler_ring: the ring does not reach 1.1 x f(31) with the reference raised 2.5 times"
+          set failed = 1
+          set found = 2
+        end
+      end
+      destroy all
+    end
+    echo "raised_iscale = $sv"
+  else
+    alterparam code = $point
+    alterparam iscale = 1
+  end
   reset
   save v(div) v(p1) v(n1)
   tran 2p 80n 0 4p
@@ -94,8 +133,22 @@ foreach point 0 31
       let k = k + 1
     end
     let fring = 32e-9/(r1 - r0)
-    echo "ring_ghz_c$point = $&fring"
-    echo "div_count_worst_c$point = $&worst"
+    if $point = 99
+      let over = fring/$f31v
+      echo "ring_ghz_raised = $&fring"
+      echo "div_count_worst_raised = $&worst"
+      echo "raised_over_f31 = $&over"
+      if over < 1.1
+        echo "prescaler_ring: the raised run is below 1.1 x f(31)"
+        set failed = 1
+      end
+    else
+      echo "ring_ghz_c$point = $&fring"
+      echo "div_count_worst_c$point = $&worst"
+    end
+    if $point = 31
+      set f31v = "$&fring"
+    end
     if abs(worst - 32) > 0.3
       echo "prescaler_ring: division is not 32 at code $point"
       set failed = 1

@@ -20,10 +20,10 @@ Xcore vdd 0 en en_b ring_en ring_en_b ibias c0 c1 c2 c3 c4 p1 n1 p2 n2 vr core
 * ------------------------------------------------------------------------------
 * Next stages: prescaler input pair and driver input inverters
 * ------------------------------------------------------------------------------
-Xq1p q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4
-Xq1n q1 p1 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
-Xq2p q2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ad=0.41 as=0.41 pd=3.4 ps=3.4
-Xq2n q2 n1 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
+Xq1p q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+Xq1n q1 p1 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.44 L=0.15 ad=0.42 as=0.42 pd=3.46 ps=3.46
+Xq2p q2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+Xq2n q2 n1 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.44 L=0.15 ad=0.42 as=0.42 pd=3.46 ps=3.46
 Xb1p b1 p2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 Xb1n b1 p2 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 Xb2p b2 n2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
