@@ -320,85 +320,262 @@ same codes). The fast_cold figure is larger than the wiring explains and its cau
 it moves the bottom of the range down, which helps range_low. The DAC branches carry more wire
 than estimated, which only adds charge to a code step.
 
-6 Crossings and mismatch
-========================
+6 Prescaler
+===========
 
-`make crossings` runs the ring, driver, prescaler, glue and window benches at slow_cold and at
-the crossings ff_1v7_hot (ff, 1.7 V, 70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and
-C) and ff_1v9_cold (ff, 1.9 V, 0 C, high R and C), and `make mismatch` runs the tx bench at
-typical with 10 fixed-seed mismatch samples (sweeps/mismatch.toml). Neither was run on the final
-cut, and both stand in signoff/pending. The runs made at the crossings on earlier cuts are
-recorded here as they were made.
+The prescaler must divide by 32 over the whole tuning range at every corner, and at 1.1 x f(31)
+of its corner. Two things make that hard on the running ring. At code 0 the ring's p1 rises
+from 0 to only 1.0 V (typical) and 0.93 V (fast_cold), in narrow peaks, while at code 31 it
+swings 0 to 1.24 V and nearly round at slow_cold. And each femtofarad on p1 and n1 slows the
+ring, whose range_high margin at slow_cold is under 1 %.
 
-The ring sweep (benches/blocks/ring_sweep.sp, schematic, the second cut with 2 um resets and a
-base of 36 units) gave f(0), f(31) and the largest step at the crossings as follows.
+The following attempts were each run on the running schematic core with its driver and a
+flip-flop load on div (copies of benches/blocks/prescaler_ring.sp with the reference current
+scaled to raise the ring above f(31)); each failure is also in section 8.
 
-.. list-table::
-   :header-rows: 1
+1. First cut: one input inverter on p1 (and a copy on n1), TSPC stage 1 and an inverter to
+   stage 2. No div edge at code 31 at slow_hot and slow_cold: q1 rose only to 1.15 V and the
+   buffer held c2 between 1.0 and 1.7 V.
+2. Stage 1 strengthened alone (q1 pull-up 2.5 um, low-Vt buffer NMOS): stage 1 divided by three.
+3. A second inverter after the input inverter, q1 pull-up 1.68 um and a 0.84 um low-Vt buffer
+   NMOS: division at code 31 up to 1.10 to 1.13 x f(31), but miscounts at code 0 at
+   typical and fast_cold (52 and 84 for 32). Threshold shifts of the input inverter at the same
+   input load, a third inverter, a restorer of low-Vt NMOS with crossed PMOS loads and a NAND
+   set-reset latch each failed one of code 0 at fast_cold or 4.79 GHz at slow_cold.
+4. The final toggle restorer (section 8, "Prescaler clock duty set by the ring's swing"), first
+   behind the input inverters of 1.4/1.68 um: every case divided, but the tx and cal benches on
+   the extracted core read f(31) at slow_cold 0.4 % lower than before, 4.303 GHz against the
+   4.3 GHz limit. With input inverters of 1.2/1.44 um the ring runs 0.5 % faster (4.326 GHz,
+   cal, extracted core, slow_cold) and the prescaler still divides at 1.1 x f(31); stronger
+   q1 pull-downs (1.68/1.26 um) made stage 1 miscount at slow_cold and were not taken.
 
-   * - crossing
-     - f(0) GHz
-     - f(31) GHz
-     - largest step
-   * - ff_1v7_hot
-     - 3.380
-     - 5.154
-     - 2.58 %
-   * - ss_1v9_cold
-     - 3.335
-     - 5.058
-     - 2.41 %
-   * - ff_1v9_cold
-     - 3.649
-     - 5.792
-     - 2.57 %
-
-The driver on the running core (benches/blocks/driver.sp, schematic, the final driver on the
-ring before its keep-alive was doubled) drove its pair gates rail to rail at every corner and at
-the crossings it was run at. The following table gives the code near 4 GHz, the gate duty over
-both bursts with the first half period included, and the peak into 50 ohm.
+The following table gives the final prescaler's figures. prescaler_ring.sp runs the schematic
+core with the driver and the prescaler at code 0, at code 31 and at code 31 with the reference
+raised until the ring runs at 1.11 x f(31) or above (steps of 0.05), and prints the worst of four
+div periods counted in ring cycles. prescaler.sp drives the prescaler alone with a 0 to 1.3 V
+sine through 100 ohm, a harder input than the ring's, and prints the highest frequency that it
+divides by 32 in steps of 0.1 GHz. All are schematic runs of the final cut.
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - code and frequency
-     - gate duty
-     - peak
+     - f(0) GHz
+     - f(31) GHz
+     - raised GHz
+     - raised / f(31)
+     - sine limit GHz
    * - tt
-     - 14, 4.02 GHz
-     - 48.4 to 52.8 %
-     - 162 mV
+     - 3.257
+     - 5.088
+     - 5.726
+     - 1.125
+     - 6.6
    * - slow_hot
-     - 23, 4.06 GHz
-     - 28.4 to 58.3 %
-     - 118 mV
+     - 2.969
+     - 4.455
+     - 4.961
+     - 1.114
+     - 5.0
    * - slow_cold
-     - 28, 4.04 GHz
-     - 12 to 93 %
-     - 119 mV
+     - 2.795
+     - 4.346
+     - 4.834
+     - 1.112
+     - 4.7
    * - fast_cold
-     - 6, 3.98 GHz
-     - 47.5 to 52.9 %
-     - 195 mV
+     - 3.697
+     - 5.744
+     - 6.503
+     - 1.132
+     - 8.4
    * - ff_1v7_hot
-     - 11, 4.05 GHz
-     - 30.4 to 49.1 %
-     - 130 mV
+     - 3.535
+     - 5.201
+     - 5.812
+     - 1.117
+     - 7.1
    * - ss_1v9_cold
-     - 15, 4.01 GHz
-     - 46.7 to 51.9 %
-     - 157 mV
+     - 3.242
+     - 4.947
+     - 5.572
+     - 1.126
+     - 6.0
    * - ff_1v9_cold
-     - 8, 4.03 GHz
-     - 39.6 to 48.6 %
-     - 182 mV
+     - 3.697
+     - 5.744
+     - 6.503
+     - 1.132
+     - 8.4
 
-The duty misses 45 to 55 % in the first half period at slow_hot and the ff crossings and over
-the whole burst at slow_cold, code 28. The tx bench still sends every symbol with its sign at
-the four corners.
+Every run divided by 32 within 0.01 of a ring cycle over four div periods, at code 0, at code
+31 and at the raised point. The raised point is at 1.11 x f(31) or above at every corner and
+crossing, so the prescaler divides at 1.1 x f(31) of its corner. The sine limit at slow_cold
+(4.7 GHz) is under 1.1 x f(31) there (4.78 GHz): the sine spends less time near 0 V than the
+ring's p1, so the input inverters see a weaker drive. A raised run of the final sizing at
+4.877 GHz (1.122 x f(31)) at slow_cold counted one div period of 36, so the margin above the
+1.1 asked is about 2 % there.
 
-7 Design failures
+7 Crossings and mismatch
+========================
+
+`make crossings` runs each block's shortest bench at slow_cold and at the crossings ff_1v7_hot
+(ff, 1.7 V, 70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and C) and ff_1v9_cold (ff,
+1.9 V, 0 C, high R and C), on the schematic of the final cut (commit 570fc9b); its summary is
+build/crossings/summary.txt. `make mismatch` runs the tx bench at typical with 10 fixed-seed
+mismatch samples (sweeps/mismatch.toml) with the extracted core.
+
+The crossings first showed that benches/blocks/driver.sp still instanced the prescaler with the
+ports of a version that had been dropped, so it could not run at all; the instance was mended
+and the driver rows below are from the mended bench.
+
+The following table gives the ring sweep (benches/blocks/ring_sweep.sp): f(0), f(31), the
+largest of the steps it measures (codes 0 to 2, 15 to 16 and 30 to 31) and the unstarved
+frequency over f(31).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - f(0) GHz
+     - f(31) GHz
+     - largest step
+     - unstarved / f(31)
+   * - slow_cold
+     - 2.838
+     - 4.359
+     - 2.32 %
+     - 1.19
+   * - ff_1v7_hot
+     - 3.564
+     - 5.217
+     - 2.37 %
+     - 1.28
+   * - ss_1v9_cold
+     - 3.286
+     - 4.955
+     - 2.28 %
+     - 1.27
+   * - ff_1v9_cold
+     - 3.722
+     - 5.768
+     - 2.41 %
+     - 1.39
+
+The range rows hold at every crossing: f(0) at most 3.72 GHz, f(31) at least 4.36 GHz and every
+measured step under 2.5 %. The unstarved speed at slow_cold is 1.19 x f(31), just under the
+1.2 asked by the architecture.
+
+The following table gives the driver on the running core (benches/blocks/driver.sp) at codes 0,
+15 and 31: the ring frequency, the duty of the pair gates over the burst, and the peak into
+50 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code 0
+     - code 15
+     - code 31
+   * - slow_cold
+     - 2.79 GHz, 42.5 to 51.4 %, 70 mV
+     - 3.68 GHz, 47.0 to 55.8 %, 131 mV
+     - 4.32 GHz, 7 to 98 %, 36 mV
+   * - ff_1v7_hot
+     - 3.54 GHz, 40.7 to 48.9 %, 140 mV
+     - 4.53 GHz, 36.5 to 50.5 %, 92 mV
+     - 5.19 GHz, 8.3 to 54.5 %, 43 mV
+   * - ss_1v9_cold
+     - 3.23 GHz, 41.9 to 48.9 %, 113 mV
+     - 4.22 GHz, 42.8 to 53.3 %, 169 mV
+     - 4.94 GHz, 32.7 to 67.7 %, 117 mV
+   * - ff_1v9_cold
+     - 3.71 GHz, 41.0 to 48.1 %, 194 mV
+     - 4.90 GHz, 41.9 to 47.9 %, 110 mV
+     - 5.73 GHz, 17.2 to 50.5 %, 55 mV
+
+The driver's restorers follow the ring up to about 4.5 GHz. At code 31 (4.3 to 5.7 GHz) their
+gate drive collapses at every crossing, and at ff_1v7_hot the peak is already 92 mV at 4.53 GHz.
+The carrier the search picks lies between 3.8 and 4.2 GHz, where the driver switches fully, so
+no row of the specification is missed; the top of the range is listed here as not driven, and
+was not mended. The low peaks at code 0 come from the tank, which is tuned to 4 GHz.
+
+The prescaler alone on a 0 to 1.3 V sine through 100 ohm (benches/blocks/prescaler.sp) divides
+up to 4.7 GHz at slow_cold, 7.1 GHz at ff_1v7_hot, 6.0 GHz at ss_1v9_cold and 8.4 GHz at
+ff_1v9_cold; on the ring (benches/blocks/prescaler_ring.sp) it gives the figures of section 6.
+Disabled, it draws 0.11 to 1.4 nA, and 27 nA at ff_1v7_hot.
+
+The glue bench (benches/blocks/glue.sp) gave no wrong or missing drive in its 21 slots and no
+malformed burst with cal falling or rising 1 ns into a window at every crossing; its slowest
+edge is 92 ps (slow_cold), 72 ps (ff_1v7_hot), 77 ps (ss_1v9_cold) and 63 ps (ff_1v9_cold).
+The window bench (benches/blocks/window.sp) gave windows of 2.33 ns (slow_cold), 2.34 ns
+(ff_1v7_hot), 2.13 ns (ss_1v9_cold) and 2.41 ns (ff_1v9_cold) at 50 Mpulse/s, within the
+2.2 +- 0.2 ns budget except ff_1v9_cold (0.01 ns over), with 34 to 39 uA standing.
+
+The mismatch run on the final cut was not finished; the run recorded here is `make mismatch` at
+commit e637e10, the cut before the prescaler's new restorer. Its core, driver, window, glue and
+shaper are those of the final cut; its prescaler had input inverters of 1.4/1.68 um on p1 and n1
+(1.2/1.44 um now), so the ring's load differs by about 0.4 um of gate a node. Every figure is
+from the tx bench at typical with the extracted core and the other blocks on the schematic, with
+signoff's fixed seeds. Without mismatch the same run gave a carrier of 4.023 GHz, a peak of 162.0
+mV and a correlation of -0.995.
+
+The following table gives the figures of each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - carrier GHz
+     - peak mV
+     - correlation
+   * - 1
+     - 4.0397
+     - 161.8
+     - -0.9825
+   * - 2
+     - 3.9824
+     - 159.5
+     - -0.9921
+   * - 3
+     - 4.0668
+     - 156.8
+     - -0.9889
+   * - 4
+     - 3.9609
+     - 162.4
+     - -0.9672
+   * - 5
+     - 4.0628
+     - 156.6
+     - -0.9694
+   * - 6
+     - 4.0228
+     - 161.5
+     - -0.9679
+   * - 7
+     - 4.0580
+     - 161.2
+     - -0.9953
+   * - 8
+     - 4.0443
+     - 159.4
+     - -0.9763
+   * - 9
+     - 4.0472
+     - 162.1
+     - -0.9734
+   * - 10
+     - 4.0249
+     - 163.1
+     - -0.9923
+
+Every sample sent every symbol with its sign and divided at code 31 (errors 0), and picked codes
+10 to 14. The carrier spread is 3.961 to 4.067 GHz (standard deviation 35 MHz), the peak 156.6 to
+163.1 mV and the correlation -0.967 to -0.995, inside the rows of sweeps/mismatch.toml; the energy
+per pulse was 75.5 to 77.3 pJ.
+
+8 Design failures
 =================
 
 Each failure below was met in a simulation of the schematic and is kept with its cause and fix.
@@ -579,7 +756,31 @@ Prescaler restorer miscounted on the running ring
   Cause: a prescaler with the driver's restorer on p1 divided a 5.6 GHz sine at typical, but on
   the running core it divided by about 48 at code 31, its clock falling only to 0.4 V at
   slow_cold, and its 7 fF load on p1 and n1 slowed the ring by about 4 %.
-  Fix: not found in time. The first cut's prescaler is kept, with its 3 fF input.
+  Fix: that restorer was dropped; see the toggle restorer below.
+
+Prescaler stage 1 too weak at the slow corners
+  Cause: with the first cut's single input inverter, the clock reached only 1.3 V and stage 1's
+  output q1 only 1.15 V at code 31, slow_cold; the buffer's 0.64 um regular NMOS then held c2
+  between 1.0 and 1.7 V and stage 2 never switched (no div edge at slow_hot and slow_cold).
+  A stronger q1 pull-up (2.5 um) alone made stage 1 divide by three, because b1 was precharged
+  only to 1.25 V in the short low phase of the 0 to 1.3 V clock.
+  Fix: a restorer that gives a full-swing clock, q1 pull-up of 1.68 um and a 0.84 um low-Vt
+  buffer NMOS.
+
+Prescaler clock duty set by the ring's swing
+  Cause: a threshold restorer (the input inverter and one or two more inverters) gave a clock
+  whose high phase lasted only while p1 was above the threshold. At code 0 p1 rises to only
+  1.0 V (typical) and 0.93 V (fast_cold) in narrow peaks, so one phase lasted 60 to 80 ps of a
+  270 to 310 ps period and stage 1 miscounted (52 and 84 for 32 at code 0). Moving the threshold
+  at the same input load traded code 0 against the top of the range: no sizing divided both at
+  code 0 at fast_cold and at 4.79 GHz at slow_cold. A restorer of low-Vt NMOS on p1 and n1 with
+  crossed PMOS loads stuck in one state, and a NAND set-reset latch on the input inverters was
+  too slow to set from an 80 ps pulse under its load.
+  Fix: a toggle: node tx is pulled high by an n1 peak (PMOS on cd0, the inverted n1) and low by
+  a p1 peak (NMOS on pm, the twice-inverted p1), its mirror ty the other way, with minimum
+  keepers between the peaks, and tx clocks stage 1 through an inverter. The clock's duty follows
+  the order of the peaks, not the height of the swing, and the input inverters, so the ring's
+  load, are unchanged.
 
 Malformed burst on a cal edge
   Cause: the glue gated the drives with the live cal, so cal falling 1 ns into a window started

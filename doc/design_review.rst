@@ -44,8 +44,9 @@ The findings are listed in the order of their severity.
      - high
      - Window of 2.2 ns +- 0.2 ns, six cycles ending at the last crossing before ring_en falls,
        keep-alive on the starved rails.
-     - tx window_ns and crossings (printed), tx carrier and startup; the shortest window among
-       the crossings not yet run.
+     - tx window_ns and crossings (printed), tx carrier and startup. The window bench at the
+       crossings (make crossings, schematic) gave 2.13 to 2.41 ns; the shortest is ss_1v9_cold,
+       and ff_1v9_cold is 0.01 ns over the budget (design notes section 7).
    * - R4
      - rst_n released with en low leaves div dead, the search ends at code 30, and en falling in
        a window corrupts a bit.

@@ -30,38 +30,42 @@ The table gives the state of every row of the specification. The core (ring, DAC
 mirror and its decoupling) is drawn (layout/core.tcl, doc/core_layout.png) and passes DRC and
 LVS. Every blep_tx figure below runs on the core's extracted netlist (capacitance only) with the
 other blocks on their schematics, and the last column names the bench and the netlist. The figures
-come from `signoff sim` of one bench at one corner on the final cut (2026-12-21, this machine):
-`signoff/blep.toml` benches tx, cal, dac and idle, and `signoff/core.toml` bench core. The model
+come from `bash .ci/run` on a fresh clone of commit 570fc9b (2026-12-21, this machine), that is
+`signoff run` of `signoff/blep.toml` (benches tx, cal, dac and idle) and of `signoff/core.toml`
+(bench core). The model
 does not exist yet. Rows that are not met stand in signoff/pending with their reasons.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | state | run, source |
 |---|---|---|---|---|---|---|---|
 | function_tt (tx.errors) | 0 | 0 | | | | met | tx, extracted core |
-| function (tx.errors) | 0 | 0 | 1 | 1 | 0 | open: no division at code 31 at ss | tx, extracted core |
-| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.023 | 3.949 | 4.025 | 4.040 | met | tx, extracted core |
-| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.180 | 2.980 | 2.747 | 3.433 | met | cal, extracted core |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.083 | 4.472 | 4.319 | 5.677 | met, 0.4 % margin at slow_cold | cal, extracted core |
-| step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.38 | 2.28 | 2.34 | met | cal, extracted core |
+| function (tx.errors) | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
+| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.027 | 3.902 | 3.961 | 4.056 | met | tx, extracted core |
+| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.189 | 2.986 | 2.751 | 3.445 | met | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | met, 0.6 % margin at slow_cold | cal, extracted core |
+| step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.36 | 2.27 | 2.32 | met | cal, extracted core |
 | range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.092 | 4.485 | 4.333 | 5.684 | met | core, extracted |
 | dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst of 30) | | | | met | dac, schematic |
-| startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.622 | 0.630 | 0.409 | met | tx, extracted core |
-| peak (tx.peak_mv) | at least 100 mV | 162.0 | 107.1 | 123.5 | 212.7 | met | tx, extracted core |
-| correlation (tx.corr) | -1.0 to -0.9 | -0.995 | -0.976 | -0.991 | -0.995 | met | tx, extracted core |
-| energy (tx.energy_pj) | at most 80 pJ | 77.1 | | | | met | tx, extracted core |
-| energy_100 (tx.energy100_pj), stretch | at most 80 pJ | 70.0 | | | | met | tx, extracted core |
+| startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.626 | 0.630 | 0.408 | met | tx, extracted core |
+| peak (tx.peak_mv) | at least 100 mV | 162.0 | 107.8 | 125.2 | 213.1 | met | tx, extracted core |
+| correlation (tx.corr) | -1.0 to -0.9 | -0.992 | -0.939 | -0.965 | -0.992 | met | tx, extracted core |
+| energy (tx.energy_pj) | at most 80 pJ | 78.3 | | | | met | tx, extracted core |
+| energy_100 (tx.energy100_pj), stretch | at most 80 pJ | 71.3 | | | | met | tx, extracted core |
 | disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 0.46 | 0.038 | 0.038 | 5.65 | missed at fast_cold | idle, extracted core |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met | logic, Icarus |
 | logic_bench, spectral rows, model_agreement | | | | | | open: no model |  |
 | setup, hold and routing of blep_cal | | | | | | open: no flow |  |
 
-The tx bench also prints, unjudged, the picked code (11, 18, 23 and 7), the window
+The tx bench also prints, unjudged, the picked code (11, 17, 22 and 7), the window
 (1.98 ns at fast_cold, just under the 2.0 ns of the window budget, to 2.26 ns at slow_cold), the crossings in the shortest window (13 or 14) and the supply current between
-bursts (304 uA at typical). carrier_shift_pct needs 14 crossings in a window, which only
-slow_cold (0.39 %) and fast_cold (-0.65 %) give; ring_burst.sp shows the shift of a 2.4 ns
+bursts (302 uA at typical). carrier_shift_pct needs 14 crossings in a window, which only
+slow_cold (0.30 %) and fast_cold (-0.67 %) give; ring_burst.sp shows the shift of a 2.4 ns
 burst at every corner (design notes section 4). The core configuration's own run of its bench
 reads the core alone with its real next stages, slightly faster than blep_tx in calibration
-mode. At the slow corners every symbol leaves with the right sign, but the prescaler (the first
-cut's) gives no div edge at code 31, so function stays open there.
+mode. The prescaler divides by 32 at codes 0 and 31 at every corner and at 1.1 x f(31) of each
+corner (benches/blocks/prescaler_ring.sp, schematic; design notes section 6). The crossings
+(`make crossings`, schematic) and the mismatch run (`make mismatch`, 10 samples at typical,
+extracted core, on the cut before the prescaler's last change) are recorded in design notes
+section 7.
 
 The runs are long on the extracted core. With the four corners side by side on this machine, cal
 took 14.5 minutes at slow_hot, 16 at slow_cold, 17 at typical and 20.5 at fast_cold, and tx about
