@@ -512,7 +512,9 @@ The window bench (benches/blocks/window.sp) gave windows of 2.33 ns (slow_cold),
 (ff_1v7_hot), 2.13 ns (ss_1v9_cold) and 2.41 ns (ff_1v9_cold) at 50 Mpulse/s, within the
 2.2 +- 0.2 ns budget except ff_1v9_cold (0.01 ns over), with 34 to 39 uA standing.
 
-The mismatch run on the final cut was not finished; the run recorded here is `make mismatch` at
+`make mismatch` on the final cut (570fc9b) ran beside CI at the lowest priority, and every one of
+its runs hit the bench's 40-minute time-out, so it gave no figure; this is a failed run, not a
+design result. The run recorded here is `make mismatch` at
 commit e637e10, the cut before the prescaler's new restorer. Its core, driver, window, glue and
 shaper are those of the final cut; its prescaler had input inverters of 1.4/1.68 um on p1 and n1
 (1.2/1.44 um now), so the ring's load differs by about 0.4 um of gate a node. Every figure is

@@ -70,9 +70,11 @@ section 7.
 The runs are long on the extracted core. With the four corners side by side on this machine, cal
 took 14.5 minutes at slow_hot, 16 at slow_cold, 17 at typical and 20.5 at fast_cold, and tx about
 10 to 16 minutes a corner, against the 6 and 8 minutes the architecture budgets. `bash .ci/run`
-on a fresh clone took 2969 s (49 minutes) on this 8-core machine, over the 30 minutes aimed at:
-signoff/blep.toml ended SIGNOFF OPEN (every failing row pending, both faults caught) and
-signoff/core.toml SIGNOFF PASS (DRC, LVS, range_high and its fault).
+on a fresh clone of 570fc9b with an empty HOME exited 0 in 4355 s (73 minutes) on this 8-core
+machine, over the 30 minutes aimed at; block benches ran beside it for its first 15 minutes, and
+the run before it, on an idle machine, took 2969 s. signoff/blep.toml ended SIGNOFF OPEN (spec
+12 of 23 items, every failing row pending; both faults caught) and signoff/core.toml SIGNOFF
+PASS (DRC, LVS, range_high and its fault). Later commits change only the records.
 
 ## 2 Set-up
 
