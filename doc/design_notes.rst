@@ -513,7 +513,7 @@ The window bench (benches/blocks/window.sp) gave windows of 2.33 ns (slow_cold),
 2.2 +- 0.2 ns budget except ff_1v9_cold (0.01 ns over), with 34 to 39 uA standing.
 
 `make mismatch` on the final cut (570fc9b) ran beside CI at the lowest priority, and every one of
-its runs hit the bench's 40-minute time-out, so it gave no figure; this is a failed run, not a
+its runs that started hit the 40-minute time-out (the nominal run and 7 of 10 samples), so it gave no figure; this is a failed run, not a
 design result. The run recorded here is `make mismatch` at
 commit e637e10, the cut before the prescaler's new restorer. Its core, driver, window, glue and
 shaper are those of the final cut; its prescaler had input inverters of 1.4/1.68 um on p1 and n1
