@@ -512,15 +512,11 @@ The window bench (benches/blocks/window.sp) gave windows of 2.33 ns (slow_cold),
 (ff_1v7_hot), 2.13 ns (ss_1v9_cold) and 2.41 ns (ff_1v9_cold) at 50 Mpulse/s, within the
 2.2 +- 0.2 ns budget except ff_1v9_cold (0.01 ns over), with 34 to 39 uA standing.
 
-`make mismatch` on the final cut (570fc9b) ran beside CI at the lowest priority, and every one of
-its runs that started hit the 40-minute time-out (the nominal run and 7 of 10 samples), so it gave no figure; this is a failed run, not a
-design result. The run recorded here is `make mismatch` at
-commit e637e10, the cut before the prescaler's new restorer. Its core, driver, window, glue and
-shaper are those of the final cut; its prescaler had input inverters of 1.4/1.68 um on p1 and n1
-(1.2/1.44 um now), so the ring's load differs by about 0.4 um of gate a node. Every figure is
-from the tx bench at typical with the extracted core and the other blocks on the schematic, with
-signoff's fixed seeds. Without mismatch the same run gave a carrier of 4.023 GHz, a peak of 162.0
-mV and a correlation of -0.995.
+`make mismatch` was run on the final cut (commit 00dce43, whose netlists are those of 570fc9b)
+alone on this machine, and took 30 minutes. Every figure is from the tx bench at typical with
+the extracted core and the other blocks on the schematic, with signoff's fixed seeds. Without
+mismatch the same run gave a carrier of 4.027 GHz at code 11, a peak of 162.0 mV and a
+correlation of -0.992.
 
 The following table gives the figures of each sample.
 
@@ -528,54 +524,68 @@ The following table gives the figures of each sample.
    :header-rows: 1
 
    * - sample
+     - code
      - carrier GHz
      - peak mV
      - correlation
    * - 1
-     - 4.0397
-     - 161.8
-     - -0.9825
+     - 14
+     - 4.0421
+     - 162.6
+     - -0.9979
    * - 2
-     - 3.9824
-     - 159.5
-     - -0.9921
+     - 12
+     - 3.9850
+     - 159.8
+     - -0.9635
    * - 3
-     - 4.0668
-     - 156.8
-     - -0.9889
-   * - 4
-     - 3.9609
-     - 162.4
-     - -0.9672
-   * - 5
-     - 4.0628
-     - 156.6
-     - -0.9694
-   * - 6
-     - 4.0228
-     - 161.5
-     - -0.9679
-   * - 7
-     - 4.0580
-     - 161.2
-     - -0.9953
-   * - 8
-     - 4.0443
+     - 11
+     - 4.0789
      - 159.4
-     - -0.9763
-   * - 9
-     - 4.0472
+     - -0.9732
+   * - 4
+     - 12
+     - 3.9716
+     - 160.8
+     - -0.9514
+   * - 5
+     - 10
+     - 4.0772
+     - 159.9
+     - -0.9825
+   * - 6
+     - 10
+     - 3.9763
      - 162.1
-     - -0.9734
+     - -0.9139
+   * - 7
+     - 11
+     - 4.0721
+     - 160.5
+     - -0.9666
+   * - 8
+     - 12
+     - 4.0510
+     - 160.7
+     - -0.9390
+   * - 9
+     - 12
+     - 4.0477
+     - 161.2
+     - -0.9651
    * - 10
-     - 4.0249
-     - 163.1
-     - -0.9923
+     - 11
+     - 4.0231
+     - 159.0
+     - -0.9949
 
 Every sample sent every symbol with its sign and divided at code 31 (errors 0), and picked codes
-10 to 14. The carrier spread is 3.961 to 4.067 GHz (standard deviation 35 MHz), the peak 156.6 to
-163.1 mV and the correlation -0.967 to -0.995, inside the rows of sweeps/mismatch.toml; the energy
-per pulse was 75.5 to 77.3 pJ.
+10 to 14. The carrier spread is 3.972 to 4.079 GHz (standard deviation 42 MHz), the peak 159.0 to
+162.6 mV and the correlation -0.914 to -0.998, inside the rows of sweeps/mismatch.toml. The
+energy per pulse was 77.0 to 79.3 pJ and the window 1.996 to 2.107 ns. Sample 6 has the weakest
+correlation, -0.914 against the limit of -0.9; the same run on the cut before the prescaler's
+last change (commit e637e10) gave -0.967 to -0.995 with the same seeds. The cause of the lower
+figure was not traced.
 
 8 Design failures
 =================

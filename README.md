@@ -64,7 +64,7 @@ reads the core alone with its real next stages, slightly faster than blep_tx in 
 mode. The prescaler divides by 32 at codes 0 and 31 at every corner and at 1.1 x f(31) of each
 corner (benches/blocks/prescaler_ring.sp, schematic; design notes section 6). The crossings
 (`make crossings`, schematic) and the mismatch run (`make mismatch`, 10 samples at typical,
-extracted core, on the cut before the prescaler's last change) are recorded in design notes
+extracted core, final cut) are recorded in design notes
 section 7.
 
 The runs are long on the extracted core. With the four corners side by side on this machine, cal
