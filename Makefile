@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := ring dac window glue driver shaper prescaler
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test tx cal logic layout crossings mismatch clean
+.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch records clean
 
 all: netlist rtl layout
 
@@ -41,6 +41,10 @@ build/rtl/blep_cal.lint: rtl/blep_cal.sv
 
 logic: rtl
 	bash tb/run_logic.sh
+
+# blep_cal through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
 # Core layout
@@ -116,6 +120,13 @@ build/crossings/%.log: netlist
 # the whole transmitter at typical with 10 fixed-seed mismatch samples
 mismatch: netlist rtl
 	signoff sim sweeps/mismatch.toml tx --corner tt --samples 10 --out build/signoff/mismatch
+
+# the model's 1024-pulse record, spectrum and calibration at each corner, from
+# the parameters that the cal bench of a sign-off run wrote
+RUN ?= build/signoff/blep
+
+records: rtl
+	$(PYTHON) scripts/records.py --run $(RUN) --out build/records
 
 clean:
 	rm -rf build

@@ -12,11 +12,16 @@ module blep_cal_reset_tb;
     logic       rst_n   = 1'b1;
     logic       en      = 1'b1;
     logic       cal_req = 1'b0;
+    logic       sym     = 1'b0;
+    logic       data    = 1'b0;
     logic       div;
     logic       cal;
     logic [4:0] code;
     logic       busy;
     logic       cal_ok;
+    real        vout;
+    real        ring_ghz;
+    string      params_path;
 
     bit cal_unknown    = 1'b0;
     bit code_unknown   = 1'b0;
@@ -39,11 +44,15 @@ module blep_cal_reset_tb;
         .cal_ok (cal_ok)
     );
 
-    ring_model ring (
-        .en  (en),
-        .cal (cal),
-        .code(code),
-        .div (div)
+    blep_tx_model tx (
+        .en      (en),
+        .cal     (cal),
+        .sym     (sym),
+        .data    (data),
+        .code    (code),
+        .div     (div),
+        .vout    (vout),
+        .ring_ghz(ring_ghz)
     );
 
     task automatic sample_outputs();
@@ -55,8 +64,9 @@ module blep_cal_reset_tb;
     endtask
 
     initial begin
-        for (int i = 0; i < 32; i++)
-            ring.freq_ghz[i] = 2.9 + 0.085 * i;
+        if (!$value$plusargs("params=%s", params_path))
+            $fatal(1, "blep_cal_reset_tb: no +params=PATH");
+        tx.load(params_path);
 
         // Reset from power-up with every input driven
         repeat (4) @(negedge clk);

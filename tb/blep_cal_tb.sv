@@ -18,11 +18,15 @@ module blep_cal_tb;
     logic       rst_n   = 1'b0;
     logic       en      = 1'b0;
     logic       cal_req = 1'b0;
-    logic       div;
+    logic       sym     = 1'b0;
+    logic       data    = 1'b0;
+    wire        div;
     logic       cal;
     logic [4:0] code;
     logic       busy;
     logic       cal_ok;
+    real        vout;
+    real        ring_ghz;
 
     int checks        = 0;
     int failures      = 0;
@@ -43,11 +47,15 @@ module blep_cal_tb;
         .cal_ok (cal_ok)
     );
 
-    ring_model ring (
-        .en  (en),
-        .cal (cal),
-        .code(code),
-        .div (div)
+    blep_tx_model tx (
+        .en      (en),
+        .cal     (cal),
+        .sym     (sym),
+        .data    (data),
+        .code    (code),
+        .div     (div),
+        .vout    (vout),
+        .ring_ghz(ring_ghz)
     );
 
     // ------------------------------------------------------------------------------
@@ -77,9 +85,41 @@ module blep_cal_tb;
     // Tables and expected answers
     // ------------------------------------------------------------------------------
 
+    real   freq_ghz [0:31];
+    string params_path;
+    string work_dir;
+    int    tables = 0;
+
+    // Each table goes to the model as a parameter file, with the start, window
+    // and tank of the case file given in +params
+    task automatic apply_table();
+        string path;
+        int    file;
+        tables++;
+        path = $sformatf("%s/table_%0d.txt", work_dir, tables);
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "blep_cal_tb: cannot write %s", path);
+        for (int i = 0; i < 32; i++)
+            $fdisplay(file, "f_ghz       %2d  %.6f", i, freq_ghz[i]);
+        $fdisplay(file, "start_code  %0d", tx.start_code);
+        for (int i = 0; i < tx.start_count; i++)
+            $fdisplay(file, "start_ns    %2d  %.6f", i, tx.start_ns[i]);
+        $fdisplay(file, "window_ns   %.6f", tx.window_ns);
+        $fdisplay(file, "tank_l_nh   %.6f", tx.tank_l_nh);
+        $fdisplay(file, "tank_c_pf   %.6f", tx.tank_c_pf);
+        $fdisplay(file, "tank_r_ohm  %.6f", tx.tank_r_ohm);
+        $fdisplay(file, "load_ohm    %.6f", tx.load_ohm);
+        $fdisplay(file, "tail_ma     %.6f", tx.tail_ma);
+        $fdisplay(file, "settle_ns   %.6f", tx.settle_ns);
+        $fclose(file);
+        tx.load(path);
+    endtask
+
     task automatic linear_table(input real start_ghz, input real step_ghz);
         for (int i = 0; i < 32; i++)
-            ring.freq_ghz[i] = start_ghz + step_ghz * i;
+            freq_ghz[i] = start_ghz + step_ghz * i;
+        apply_table();
     endtask
 
     int random_state = 7;
@@ -91,7 +131,7 @@ module blep_cal_tb;
     endfunction
 
     function automatic real ideal_count(input int table_code);
-        return ring.freq_ghz[table_code] * COUNT_PER_GHZ;
+        return freq_ghz[table_code] * COUNT_PER_GHZ;
     endfunction
 
     function automatic real error(input int table_code);
@@ -142,6 +182,16 @@ module blep_cal_tb;
         rst_n = 1'b1;
     endtask
 
+    // A dead prescaler: div holds its level whatever the ring does
+    bit   div_stopped = 1'b0;
+    logic div_level;
+
+    task automatic stop_div();
+        div_level   = div;
+        div_stopped = 1'b1;
+        force div = div_level;
+    endtask
+
     task automatic pulse_request();
         @(negedge clk);
         cal_req = 1'b1;
@@ -175,7 +225,7 @@ module blep_cal_tb;
         check(cal_ok === expect_ok,
               $sformatf("cal_ok %b, expected %b", cal_ok, expect_ok));
         check(busy === 1'b0 && cal === 1'b0, "busy and cal low at the end");
-        if (ring.freq_ghz[code] > 0.0 && !ring.stopped)
+        if (!div_stopped)
             check(dut.best_count >= ideal_count(code) - 2.0 &&
                   dut.best_count <= ideal_count(code) + 2.0,
                   $sformatf("final count %0d against %0.1f", dut.best_count, ideal_count(code)));
@@ -232,9 +282,10 @@ module blep_cal_tb;
         begin_case("monotonic_random_tables");
         for (int t = 0; t < 6; t++) begin
             start_ghz = 2.6 + 0.8 * uniform();
-            ring.freq_ghz[0] = start_ghz;
+            freq_ghz[0] = start_ghz;
             for (int i = 1; i < 32; i++)
-                ring.freq_ghz[i] = ring.freq_ghz[i - 1] + 0.02 + 0.1 * uniform();
+                freq_ghz[i] = freq_ghz[i - 1] + 0.02 + 0.1 * uniform();
+            apply_table();
             expected = nearest_code();
 
             // A code within two counts of the nearest is also accepted,
@@ -272,8 +323,9 @@ module blep_cal_tb;
     task automatic case_step_near_target();
         begin_case("non_monotonic_step_near_target");
         linear_table(2.9, 0.085);
-        ring.freq_ghz[13] = 3.90;
-        ring.freq_ghz[14] = 4.02;
+        freq_ghz[13] = 3.90;
+        freq_ghz[14] = 4.02;
+        apply_table();
         check(nearest_code() == 14, "table has its nearest code at 14");
         calibrate_after_reset(nearest_code(), 1'b1);
         end_case("non_monotonic_step_near_target");
@@ -282,7 +334,8 @@ module blep_cal_tb;
     task automatic case_step_mid_code();
         begin_case("non_monotonic_step_mid_code");
         linear_table(2.9, 0.085);
-        ring.freq_ghz[16] = 3.95;
+        freq_ghz[16] = 3.95;
+        apply_table();
         check(reference_code(1'b0) == 16, "reference search ends at 16");
         calibrate_after_reset(reference_code(1'b0), 1'b1);
         end_case("non_monotonic_step_mid_code");
@@ -421,13 +474,14 @@ module blep_cal_tb;
         linear_table(2.9, 0.085);
         calibrate_after_reset(nearest_code(), 1'b1);
 
-        ring.stopped = 1'b1;
+        stop_div();
         pulse_request();
         wait_done(done, cycles);
         check(done, "search ends with div stopped");
         check(dut.best_count === 11'd0, $sformatf("count reads %0d, expected 0", dut.best_count));
         check_result(reference_code(1'b1), 1'b0);
-        ring.stopped = 1'b0;
+        release div;
+        div_stopped = 1'b0;
         end_case("stopped_div");
     endtask
 
@@ -540,7 +594,8 @@ module blep_cal_tb;
               $sformatf("pick %0d applied with cal high, expected %0d", code, expected));
 
         // Moved by 5 %, the pick's own count misses by 25 and cal_ok must say so
-        ring.freq_ghz[expected] = ring.freq_ghz[expected] * 1.05;
+        freq_ghz[expected] = freq_ghz[expected] * 1.05;
+        apply_table();
         wait_done(done, cycles);
         check(done, "calibration ends");
         check(code === expected[4:0], $sformatf("code %0d, expected %0d", code, expected));
@@ -603,6 +658,12 @@ module blep_cal_tb;
     // ------------------------------------------------------------------------------
 
     initial begin
+        if (!$value$plusargs("params=%s", params_path))
+            $fatal(1, "blep_cal_tb: no +params=PATH");
+        tx.load(params_path);
+        if (!$value$plusargs("work=%s", work_dir))
+            $fatal(1, "blep_cal_tb: no +work=DIR");
+
         case_monotonic();
         case_monotonic_random();
         case_below_range();

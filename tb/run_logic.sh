@@ -6,13 +6,15 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-build=build/logic
-mkdir -p "$build"
-
 fail() {
     echo "run_logic: $*" >&2
     exit 1
 }
+
+build=${SIGNOFF_DIR:-build/logic}
+params=tests/cases/model_linear.txt
+mkdir -p "$build"
+[ -r "$params" ] || fail "cannot read $params"
 
 # Prints the number on the line "NAME = N" of a log, or fails
 figure() {
@@ -23,14 +25,15 @@ figure() {
 }
 
 # ------------------------------------------------------------------------------
-# Table-driven bench
+# Closed-loop bench around the model
 # ------------------------------------------------------------------------------
 
-rm -f "$build/table.vvp" "$build/table.log"
+rm -rf "$build/table.vvp" "$build/table.log" "$build/tables"
+mkdir -p "$build/tables"
 iverilog -g2012 -o "$build/table.vvp" \
-    rtl/blep_cal.sv tb/ring_model.sv tb/blep_cal_tb.sv \
+    rtl/blep_cal.sv model/blep_tx_model.sv tb/blep_cal_tb.sv \
     || fail "table bench does not compile"
-vvp -n "$build/table.vvp" > "$build/table.log" 2>&1 \
+vvp -n "$build/table.vvp" "+params=$params" "+work=$build/tables" > "$build/table.log" 2>&1 \
     || { cat "$build/table.log"; fail "table bench failed to run"; }
 grep -E '^(PASS|FAIL) |^    failed' "$build/table.log" || true
 table_failures=$(figure table_failures "$build/table.log")
@@ -43,9 +46,9 @@ table_checks=$(figure table_checks "$build/table.log")
 
 rm -f "$build/reset.vvp" "$build/reset.log"
 iverilog -g2012 -o "$build/reset.vvp" \
-    rtl/blep_cal.sv tb/ring_model.sv tb/blep_cal_reset_tb.sv \
+    rtl/blep_cal.sv model/blep_tx_model.sv tb/blep_cal_reset_tb.sv \
     || fail "reset test does not compile"
-vvp -n "$build/reset.vvp" > "$build/reset.log" 2>&1 \
+vvp -n "$build/reset.vvp" "+params=$params" > "$build/reset.log" 2>&1 \
     || { cat "$build/reset.log"; fail "reset test failed to run"; }
 grep '^unknown output' "$build/reset.log" || true
 unknown_outputs=$(figure unknown_outputs "$build/reset.log")
@@ -56,4 +59,5 @@ unknown_outputs=$(figure unknown_outputs "$build/reset.log")
 
 echo "table_checks = $table_checks"
 echo "table_failures = $table_failures"
+echo "failures = $table_failures"
 echo "unknown_outputs = $unknown_outputs"

@@ -27,18 +27,20 @@ def figures(text):
 
 
 # ------------------------------------------------------------------------------
-# Bench and reset test
+# Closed-loop bench around the model and reset test
 # ------------------------------------------------------------------------------
 
 def test_logic_bench_passes():
     result = run("bash", "tb/run_logic.sh")
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result.stdout)
-    assert found["table_checks"] > 100
+    assert found["table_checks"] == 264
     assert found["table_failures"] == 0
+    assert found["failures"] == 0
     assert found["unknown_outputs"] == 0
-    assert result.stdout.rstrip().splitlines()[-2:] == [
+    assert result.stdout.rstrip().splitlines()[-3:] == [
         "table_failures = 0",
+        "failures = 0",
         "unknown_outputs = 0",
     ]
 
