@@ -811,3 +811,81 @@ First burst after calibration slow
   typical ran 3 % slow and lost their sign.
   Fix: keep-alive of 24 um with its replica doubled (16 um PMOS, 8 um low-Vt NMOS). At
   slow_cold the correlation is -0.991 and at slow_hot -0.976.
+
+9 Model and calibration logic flow
+==================================
+
+The real-number model (model/blep_tx_model.sv) runs the ring from the cal bench's code table,
+with its first half periods from a transistor run at the picked code scaled by f(pick)/f(code)
+at other codes. The window, the driver's tail current and the tank's capacitance come from short
+transistor runs at the corner, and the coils' L and series R from the netlisted shaper. The tank
+is stepped in closed form, exactly for a drive held constant over each half period. The
+following table gives the parameters and the agreement that the cal bench measured at each
+corner (`signoff run` in `bash .ci/run`, commit 2e37446).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window ns
+     - tail mA
+     - tank C pF
+     - enable to first crossing ns
+     - model GHz
+     - 10 div periods GHz
+     - error
+   * - tt
+     - 2.070
+     - 6.80
+     - 3.516
+     - 0.463
+     - 3.9901
+     - 3.9938
+     - 0.09 %
+   * - slow_hot
+     - 2.148
+     - 5.68
+     - 3.936
+     - 0.566
+     - 3.9802
+     - 3.9875
+     - 0.18 %
+   * - slow_cold
+     - 2.261
+     - 5.94
+     - 3.936
+     - 0.581
+     - 3.9795
+     - 3.9919
+     - 0.31 %
+   * - fast_cold
+     - 1.982
+     - 7.38
+     - 3.118
+     - 0.363
+     - 3.9891
+     - 3.9824
+     - 0.17 %
+
+The model's frequency at the pick is the sweep's value, from crossings 8 to 24 of a 6 ns run.
+The transistor run counts 10 div periods from 2 ns after the ring starts. Their difference stays
+under a third of a percent, inside the 1.5 % of the model_agreement row and near the 0.5 % design
+target of the error budget. The ring's first crossing comes 0.36 to 0.58 ns after ring enable,
+as it leaves its fully unbalanced hold. The next three half periods are up to 7 % long
+(slow_hot) or 3 % short (fast_cold), and the eighth is within 1.5 % of the settled one.
+
+The planted doubling of the window's timing capacitor (tests/faults/window_cap_doubled.patch,
+22.4 to 44.9 fF) was expected by the design review (finding R6) to lengthen the window to about
+4 ns and narrow the -10 dB band to about 0.36 GHz. The window bench in the cal bench gave 2.78 ns for 2.07 ns at tt and 2.70 ns for
+1.98 ns at fast_cold, because the capacitor's ramp is only about 0.7 ns of the window and the
+rest is the delay of the starved stages and the AND. The model's bandwidth then reads 0.615 GHz
+(tt) and 0.580 GHz (fast_cold), above the 0.5 GHz row, so no model row fails and the fault stands
+as a listed miss in signoff/pending. The window was not made more sensitive to its capacitor to
+catch it.
+
+blep_cal goes through the stock OpenROAD flow on sky130hd with both library corners repaired
+(CORNERS = slow fast) and a setup and hold margin of 0.2 ns. The div counter's increment into its
+Gray copy limits setup at 250 MHz and the slow corner. Two changes closed it: the kit's half-adder
+mapping was turned off (ADDER_MAP_FILE empty), so the increment is built from gates instead of a
+rippling carry, and resizing was allowed across cell footprints, which gave about 60 ps. The
+routed block has 657 cells (6521 um2) and setup slack of 0.361 ns at the slow corner.

@@ -38,7 +38,8 @@ The findings are listed in the order of their severity.
      - high
      - The sweep runs on blep_tx in calibration mode; the core configuration loads the core with
        its real next stages.
-     - cal and tx benches sweep blep_tx; model_agreement not yet run (no model).
+     - cal and tx benches sweep blep_tx; cal model_error_pct compares the model at the picked
+       code with blep_tx on transistors over 10 div periods (extracted core), at every corner.
    * - R3
      - A 1.7 ns window holds too few settled cycles for a six-cycle carrier.
      - high
@@ -66,7 +67,9 @@ The findings are listed in the order of their severity.
      - high
      - The shaper fault is aimed at peak; the model fault becomes a doubled window timing
        capacitor.
-     - Both faults not yet planted (the model does not exist).
+     - Faults shaper_cap_doubled (fails peak) and window_fault in signoff/blep.toml. The window
+       fault is not caught: the doubled capacitor lengthens this window only from 2.07 to
+       2.78 ns at tt, and the model's bandwidth stays at 0.61 GHz (listed in signoff/pending).
    * - R7
      - The energy budget missed the driver buffers and the tail mirror's standing leg.
      - medium
@@ -83,12 +86,13 @@ The findings are listed in the order of their severity.
      - medium
      - Split into cal and tx, one ngspice process for the 32-code sweep, 100 Mpulse/s at typical
        only.
-     - CI time recorded in the README.
+     - CI time recorded in the README. cal now holds the sweep, a 10-period run, the window,
+       tank and tail runs and the model, 20 to 24 minutes a corner on the extracted core.
    * - R10
      - The drawn core's configuration had no locked limits.
      - medium
      - core.limits.toml locked with the four corners and range_high.
-     - signoff run signoff/core.toml, not yet run (the core is not drawn).
+     - signoff run signoff/core.toml in CI: DRC, LVS and range_high at every corner, passing.
    * - P1
      - The TSPC prescaler must divide at 1.1 x f(31), about 6.3 GHz at fast_cold.
      - open risk
@@ -182,8 +186,8 @@ reading. The table gives each finding with its fix and the test or run that cove
      - Restorer ahead of the first TSPC stage (input inverters on p1 and n1, then a toggle set
        by the p1 peaks and reset by the n1 peaks), div allowed up to 250 MHz.
      - Logic bench case div_at_250_mhz, passing. prescaler_ring.sp divides by 32 at code 31 with
-       the reference raised, at 1.11 x f(31) (slow_hot) to 1.26 x f(31) (fast_cold), schematic;
-       design notes section 6.
+       the reference raised, at 1.112 x f(31) (slow_cold) to 1.132 x f(31) (fast_cold),
+       schematic; design notes section 6.
    * - R14
      - A cal edge inside an open window sent a malformed burst.
      - medium

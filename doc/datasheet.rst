@@ -1,0 +1,744 @@
+=====================================================
+BLEP calibrated impulse-radio UWB transmitter macro
+=====================================================
+
+1 Description
+=============
+
+BLEP is a duty-cycled impulse-radio UWB transmitter macro on SKY130 for a subcutaneous
+neural-recording implant. Each symbol opens a 2.2 ns window in which a gated two-stage
+differential ring runs near 4.0 GHz, and a BPSK driver pushes the carrier with the data's sign
+into an LC shaping network and a 50 ohm antenna. A 5-bit current DAC on a fixed base current sets
+the ring's frequency through the mirror that starves it. The calibration logic blep_cal sets the
+DAC code at power-up and on request by a successive-approximation search that counts the ring,
+divided by 32, over 4 us of the implant's 16 MHz reference.
+
+The ring's reset transistors hold each stage at a known, fully unbalanced state while the ring
+is disabled, and every device that would oppose them is switched off. The hold draws no current,
+and every burst starts with the same carrier phase and, through a keep-alive on the starved rail,
+at its running frequency.
+
+.. code-block:: text
+
+                 ibias    code[4:0]                     cal, sym, data, en
+                   |         |                                  |
+                +--v---------v--+  pbias    +----------+  +-----v-----+
+                |  dac          |---------->|  ring    |<-|  glue     |<--- win ---+
+                |  base + 5 bit |           |  2 stage |  |  latch,   |            |
+                +---------------+           +--+----+--+  |  gating   |--+   +----+-----+
+                                      p1,n1    |    | p2,n2            |   |  window  |<-- sym
+                           +-------------------+    |     +------------+   +----------+
+                           v                        v     v drive_a, drive_b
+                    +-------------+          +---------------+    +---------+
+     div  <---------|  prescaler  |          |  driver       |--->| shaper  |---> txp, txn
+    (to blep_cal)   |  TSPC /32   |          |  buf + 2 pairs|    |  LC     |     (50 ohm)
+                    +-------------+          +---------------+    +---------+
+    core = ring + dac (drawn)          blep_tx = every analog block   blep = blep_tx + blep_cal
+
+The macro has two parts. blep_tx (spice/blep_tx.spice) holds the analog blocks and 100 pF of
+decoupling. blep_cal (rtl/blep_cal.sv) is synthesised on sky130_fd_sc_hd and placed beside it.
+
+2 Pins
+======
+
+The analog macro blep_tx has the following pins. Digital levels are 0 and VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - en
+     - in
+     - macro enable; low holds the ring in reset and cuts every bias
+   * - ibias
+     - in
+     - 10 uA reference current sourced into the macro, pin at 0.5 to 1.2 V
+   * - cal
+     - in
+     - calibration mode, from blep_cal
+   * - code0 to code4
+     - in
+     - DAC code, from blep_cal
+   * - sym
+     - in
+     - symbol strobe, one rising edge a symbol, high and low for at least 3 ns
+   * - data
+     - in
+     - BPSK bit, valid 0.5 ns before the rising edge of sym
+   * - div
+     - out
+     - ring frequency divided by 32, rail to rail, to blep_cal
+   * - txp, txn
+     - out
+     - differential output into the 50 ohm load
+
+The calibration logic blep_cal has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir
+     - Description
+   * - clk
+     - in
+     - 16 MHz reference
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously
+   * - en
+     - in
+     - the macro's enable
+   * - cal_req
+     - in
+     - starts a calibration on its rising edge
+   * - div
+     - in
+     - prescaler output, up to 250 MHz
+   * - cal
+     - out
+     - set at once by rst_n low or en low, cleared only when a search ends with the picked code
+       settled
+   * - code[4:0]
+     - out
+     - DAC code, held between calibrations
+   * - busy
+     - out
+     - high while cal is high, and from a request until the code is final
+   * - cal_ok
+     - out
+     - the picked code's own final count lies within 8 of 500; low after a dead div
+
+3 Operating conditions
+======================
+
+The macro is specified over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - Junction temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - ibias
+     - 9.5
+     - 10
+     - 10.5
+     - uA
+   * - Pulse rate
+     -
+     - 50
+     - 100
+     - Mpulse/s
+   * - Reference clk
+     -
+     - 16
+     -
+     - MHz
+   * - Load across txp and txn
+     -
+     - 50
+     -
+     - ohm
+
+Every figure in this datasheet comes from one of the four sign-off corners below, from the
+crossings of section 7, or from the mismatch run of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - R and C
+     - ibias
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+     - 10 uA
+   * - slow_hot
+     - ss
+     - 1.7 V
+     - 70 C
+     - high
+     - 9.5 uA
+   * - slow_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+     - 9.5 uA
+   * - fast_cold
+     - ff
+     - 1.9 V
+     - 0 C
+     - low
+     - 10.5 uA
+
+4 Calibration sequence and timing
+=================================
+
+blep_cal holds cal high whenever rst_n or en is low, so no burst leaves while the macro is
+disabled or its bias is cut. When en rises the ring runs in calibration mode, the prescaler feeds
+div to blep_cal and both driver tails stay off. The bias network settles within 0.55 us of en
+rising (benches/blocks/wake.sp, schematic). The search starts 16 clk cycles (1 us) after en
+rises, after a reset released with en high, or on a rising edge of cal_req.
+
+The search takes nine steps of 69 clk cycles, 38.8 us in all. Each step applies a code, waits 2
+cycles, counts div for 64 cycles and reads the count back 2 cycles after the count window
+closes. Five steps set the bits from 4 down to 0 and keep a bit while its count is below 500.
+Three steps count the final code and its two neighbours, clipped at 0 and 31, and keep the one
+nearest 500 (the lower code on a tie). The last step counts the picked code once more with cal
+still high, cal_ok comes from that count, and only then does cal fall. If en falls during a
+search, the search stops and a new one starts 16 cycles after en returns.
+
+The following table gives the timing seen by the host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - en rising to first possible burst
+     - 1 us + 38.8 us + 2 clk cycles, about 40 us
+   * - cal_req rising to cal falling
+     - about 39 us
+   * - sym high and low
+     - at least 3 ns each
+   * - data set-up to the rising edge of sym
+     - 0.5 ns
+   * - burst window after the rising edge of sym
+     - 2.2 ns +- 0.2 ns (section 5)
+   * - pulse rate
+     - 50 Mpulse/s, 100 Mpulse/s as a stretch goal
+
+Bursts are sent only while cal is low. The glue latches cal together with data at the rising
+edge of sym, so a cal edge inside an open window neither starts nor cuts a burst.
+
+A calibration at typical is shown below (blep_cal around the model in the cal bench, `signoff
+run` in `bash .ci/run`, commit 2e37446). The code takes the five trial values 16, 8, 12, 10 and
+11, then counts 10, 11 and 12, and settles on the pick (code 11).
+cal falls at 39.8 us.
+
+.. image:: cal_trace.png
+   :width: 560
+
+5 Electrical characteristics
+============================
+
+The following table gives the figures of the transmitter at the four corners after
+calibration. Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone
+of commit 2e37446 (2026-12-21, this machine). The last column names the bench and the netlist:
+"extracted core" means the drawn core's extracted netlist (capacitance only) with the other
+blocks on their schematics. Energy is judged at typical only, and the other corners are given
+for information. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm of series loss at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 9 22
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Bench, netlist
+   * - Carrier after calibration, GHz
+     - 3.8 to 4.2
+     - 4.027
+     - 3.902
+     - 3.961
+     - 4.056
+     - tx, extracted core
+   * - Picked code
+     - 
+     - 11
+     - 17
+     - 22
+     - 7
+     - tx and cal, extracted core
+   * - Lowest code frequency f(0), GHz
+     - at most 3.7
+     - 3.189
+     - 2.986
+     - 2.751
+     - 3.445
+     - cal, extracted core
+   * - Highest code frequency f(31), GHz
+     - at least 4.3
+     - 5.090
+     - 4.479
+     - 4.326
+     - 5.686
+     - cal, extracted core
+   * - Largest code step
+     - at most 2.5 %
+     - 2.36 %
+     - 2.36 %
+     - 2.27 %
+     - 2.32 %
+     - cal, extracted core
+   * - Start-up to 90 % of amplitude, ns
+     - at most 1.0
+     - 0.510
+     - 0.626
+     - 0.630
+     - 0.408
+     - tx, extracted core
+   * - Peak into 50 ohm, mV
+     - at least 100
+     - 162.0
+     - 107.8
+     - 125.2
+     - 213.1
+     - tx, extracted core
+   * - Correlation of '1' and '0' pulses
+     - -1.0 to -0.9
+     - -0.992
+     - -0.939
+     - -0.965
+     - -0.992
+     - tx, extracted core
+   * - Energy per pulse at 50 Mpulse/s, pJ
+     - at most 80 (tt)
+     - 78.3
+     - 66.2
+     - 72.1
+     - 90.4
+     - tx, extracted core
+   * - Energy per pulse at 100 Mpulse/s, pJ (stretch)
+     - at most 80 (tt)
+     - 71.3
+     - 
+     - 
+     - 
+     - tx, extracted core
+   * - Burst window, ns
+     - 
+     - 2.074
+     - 2.154
+     - 2.261
+     - 1.979
+     - tx, extracted core
+   * - Supply current between bursts, uA
+     - 
+     - 302
+     - 456
+     - 473
+     - 474
+     - tx, extracted core
+   * - Disabled current at 70 C, uA (stretch)
+     - at most 1
+     - 0.46
+     - 0.038
+     - 0.038
+     - 5.66
+     - idle, extracted core
+   * - Continuous frequency at the pick, 10 div periods, GHz
+     - 
+     - 3.994
+     - 3.988
+     - 3.992
+     - 3.982
+     - cal, extracted core
+   * - Model against that frequency
+     - at most 1.5 %
+     - 0.09 %
+     - 0.18 %
+     - 0.31 %
+     - 0.17 %
+     - cal, model and extracted core
+   * - Driver tail current, mA
+     - 
+     - 6.80
+     - 5.68
+     - 5.94
+     - 7.38
+     - cal, schematic
+   * - Tank capacitance across txp and txn, pF
+     - 
+     - 3.52
+     - 3.94
+     - 3.94
+     - 3.12
+     - cal, schematic
+
+The frequency against code at the four corners (cal bench, extracted core) is shown below. Every
+corner covers 3.7 to 4.3 GHz, and slow_cold reaches 4.3 GHz with 0.6 % to spare.
+
+.. image:: frequency_code.png
+   :width: 560
+
+A burst at txp-txn (tx bench at typical, extracted core) is shown below. The ring leaves reset
+at the rising edge of sym, and the tank rings up within about 1 ns and decays with its time
+constant of 0.24 ns after the window closes.
+
+.. image:: burst.png
+   :width: 560
+
+The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic, typical), with its
+smallest step at 0.891 LSB. The disabled current, taken at 70 C with each corner's process and
+supply, misses the stretch goal with ff devices at 1.9 V (5.66 uA) and meets it at the other
+corners. Its path at that corner was not traced. The energy per
+pulse at fast_cold (90.4 pJ) is above 80 pJ, which the specification judges at typical only.
+The calibration logic has no unknown output after reset, in RTL and on the synthesised netlist
+(section 8).
+
+6 Spectrum
+==========
+
+The spectrum is taken from the real-number model (model/blep_tx_model.sv), because a record of
+many pulses is too long for the transistor runs. At each corner the cal bench measures the
+code table of blep_tx in calibration mode (extracted core), the ring's first half periods and its
+frequency over 10 div periods at the picked code, the window after a sym edge, the driver's tail
+current and the tank's capacitance, all on transistors. It writes them into the model's parameter
+file, runs blep_cal around the model for a whole calibration against the 16 MHz reference and
+then sends 64 BPSK pulses at 50 Mpulse/s with seeded data. scripts/spectrum.py takes the mean
+periodogram of the record's 20 ns symbol periods and finds the band around the peak that lies
+within 10 dB of it.
+
+The following table gives the 64-pulse figures (cal bench, model with parameters from the
+extracted core and the schematic blocks, `signoff run` in `bash .ci/run`, commit 2e37446).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Model's picked code
+     -
+     - 11
+     - 17
+     - 22
+     - 7
+   * - Centre of the -10 dB band, GHz
+     - 3.7 to 4.3
+     - 3.991
+     - 3.926
+     - 3.945
+     - 4.030
+   * - -10 dB bandwidth, GHz
+     - at least 0.5
+     - 0.853
+     - 0.858
+     - 0.802
+     - 0.803
+   * - Lower -10 dB edge, GHz
+     - at least 3.1
+     - 3.565
+     - 3.498
+     - 3.544
+     - 3.628
+   * - Upper -10 dB edge, GHz
+     - at most 10.6
+     - 4.418
+     - 4.355
+     - 4.346
+     - 4.431
+   * - Model's burst carrier, GHz
+     -
+     - 3.988
+     - 3.934
+     - 3.973
+     - 4.015
+
+The model picks the same code as the search on the transistor table at every corner. Its burst
+carrier lies within 1.1 % of the transistors' (tx bench) at every corner. The 64-pulse spectrum
+at typical is shown below against the 3.1 to 10.6 GHz band.
+
+.. image:: spectrum.png
+   :width: 560
+
+The long records are made outside CI by `make records`, which runs the model with each corner's
+parameters from a sign-off run for a calibration and a 1024-pulse record (seed 1). The
+following table gives the figures from the parameters of the CI run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - cal_ok
+     - Carrier, GHz
+     - Centre, GHz
+     - -10 dB width, GHz
+     - Edges, GHz
+   * - tt
+     - 11
+     - 1
+     - 3.988
+     - 3.991
+     - 0.853
+     - 3.565 to 4.418
+   * - slow_hot
+     - 17
+     - 1
+     - 3.934
+     - 3.926
+     - 0.858
+     - 3.498 to 4.355
+   * - slow_cold
+     - 22
+     - 1
+     - 3.973
+     - 3.945
+     - 0.802
+     - 3.544 to 4.346
+   * - fast_cold
+     - 7
+     - 1
+     - 4.015
+     - 4.030
+     - 0.803
+     - 3.628 to 4.431
+
+Every calibration ended with cal_ok high. The 1024-pulse figures equal the 64-pulse ones to the
+digits shown, because every burst of the model starts from the same reset state and differs from
+the others only in its sign, so the mean periodogram does not depend on the record's length.
+
+7 Crossings and mismatch
+========================
+
+The crossings of the specification's ranges were run once on each block's shortest bench,
+outside CI (`make crossings`, schematic, commit 570fc9b): slow_cold, ff_1v7_hot (ff, 1.7 V,
+70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and C) and ff_1v9_cold (ff, 1.9 V, 0 C,
+high R and C). The following table gives the main figures of each block there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - ff_1v7_hot
+     - ss_1v9_cold
+     - ff_1v9_cold
+   * - Ring f(0), GHz
+     - 2.838
+     - 3.564
+     - 3.286
+     - 3.722
+   * - Ring f(31), GHz
+     - 4.359
+     - 5.217
+     - 4.955
+     - 5.768
+   * - Largest measured step
+     - 2.32 %
+     - 2.37 %
+     - 2.28 %
+     - 2.41 %
+   * - Prescaler at 1.1 x f(31) or above
+     - divides (1.112)
+     - divides (1.117)
+     - divides (1.126)
+     - divides (1.132)
+   * - Window, ns
+     - 2.33
+     - 2.34
+     - 2.13
+     - 2.41
+   * - Glue errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+The range rows hold at every crossing. The window at ff_1v9_cold is 0.01 ns over its
+2.2 +- 0.2 ns budget, which no row of the specification judges. The driver follows the ring up
+to about 4.5 GHz. At code 31 (4.3 to 5.7 GHz) its gate drive collapses at every crossing, so
+the top codes are not driven. The search picks 3.8 to 4.2 GHz, where the driver switches fully.
+
+The mismatch run (`make mismatch`, tx bench at typical, extracted core, 10 fixed-seed samples,
+commit 00dce43, whose netlists equal those of 570fc9b) gave the following spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Samples
+     - Limit
+   * - Errors
+     - 0
+     - 0 in every sample
+     - 0
+   * - Picked code
+     - 11
+     - 10 to 14
+     -
+   * - Carrier, GHz
+     - 4.027
+     - 3.972 to 4.079
+     - 3.8 to 4.2
+   * - Peak, mV
+     - 162.0
+     - 159.0 to 162.6
+     - at least 100
+   * - Correlation
+     - -0.992
+     - -0.914 to -0.998
+     - -1.0 to -0.9
+   * - Energy per pulse, pJ
+     - 78.3
+     - 77.0 to 79.3
+     - at most 80 (typical)
+
+The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic), with the smallest
+step at 0.891 LSB.
+
+8 Layout
+========
+
+The core (ring, DAC, starving mirror and its 40 pF of decoupling) is drawn by one Magic script,
+layout/core.tcl, and measures 273 x 148 um (40463 um2 as signoff reads it). The ring's eight
+inverters stand in columns with each PMOS over its NMOS, the two stages mirrored about the
+axis of the differential pair, and the ring nodes run on metal3. The DAC's 69 units form a
+common-centroid array of 7 by 11 with a ring of dummies.
+
+.. image:: core_layout.png
+   :width: 600
+
+The following table gives the extracted capacitance of the ring nodes against the estimates that
+the schematic carried (signoff extract, capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Schematic estimate
+   * - p1, n1, p2, n2
+     - 16.1, 17.8, 16.4, 16.4 fF
+     - 15 fF each
+   * - pbias (starving gate)
+     - 2.13 pF of wiring and plates, beside the 40 pF
+     - 10 fF
+
+signoff/core.toml checks the core's DRC (KLayout, the kit's deck) and LVS (Magic and netgen)
+and runs its own range_high row on the extracted netlist at every corner. Only the core is
+drawn; the window, glue, driver, shaper and prescaler are simulated as schematics with
+estimated wire loads, and the whole of blep_tx has no layout.
+
+blep_cal is taken through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh,
+flow/config.mk, flow/constraint.sdc). The SDC sets clk at 16 MHz and div as its own clock at 250 MHz, and
+bounds the three crossings (the count window into the div domain, the counter's clear, and the
+Gray-coded count back into the clk domain) to one div period. The routed design is timed in
+OpenROAD at the library's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, one
+corner a session, with parasitics extracted by OpenRCX and a 5 % derate. The following table
+gives the figures of the flow bench (`signoff run` in `bash .ci/run`, commit 2e37446).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Setup slack, slow corner
+     - at least 0
+     - 0.361 ns
+   * - Hold slack, slow corner
+     - at least 0
+     - 0.536 ns
+   * - Setup slack, fast corner
+     - at least 0
+     - 2.713 ns
+   * - Hold slack, fast corner
+     - at least 0
+     - 0.196 ns
+   * - Violations left by the router
+     - 0
+     - 0
+   * - Standard cells, without taps and fill
+     -
+     - 657
+   * - Cell area
+     -
+     - 6521 um2
+
+The slowest path is the div counter's increment into its Gray copy at the slow corner. The
+reset test runs on the synthesised netlist with the kit's Verilog cell models in Icarus, and no
+output is unknown after reset.
+
+9 Application notes
+===================
+
+ibias
+  The host sources 10 uA within 5 % into ibias. Every bias of the macro is mirrored from it, so
+  the carrier at a fixed code moves with ibias, and the calibration takes that spread out. A
+  poly resistor in its place would add about 15 % of spread at a fixed code, more than the code
+  range can absorb.
+
+Decoupling
+  blep_tx holds 100 pF of MIM decoupling on vdd. The benches feed vdd through 1 nH and 0.5 ohm,
+  and the supply droops by about 40 mV during a burst; the ring follows it only through its
+  starving gate, which is decoupled to vdd by 40 pF. The supply path of the application should
+  not be weaker than that.
+
+50 ohm load
+  txp and txn drive a differential 50 ohm antenna or balun directly. The shaper's coils return
+  the tail current to vdd, so the load must not carry a DC path to ground. The peak figures of
+  section 5 assume exactly 50 ohm.
+
+Integrating blep_cal
+  Connect blep_cal's cal and code[4:0] straight to blep_tx, div from blep_tx to blep_cal, and the
+  macro's en to both. Send sym only while cal is low, or accept that the glue drops those
+  symbols. blep_cal must be clocked whenever en is high; a stopped div leaves cal_ok low.
+  Request a new calibration (cal_req) after a supply or temperature change large enough to move
+  the carrier by more than one DAC step, about 2.4 %.
+
+10 Unmet and open rows
+======================
+
+Every binding row of the specification is met at every corner. The following items are not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - State
+   * - Disabled current at 70 C (stretch)
+     - 5.66 uA with ff devices at 1.9 V against at most 1 uA; met at the other corners. A
+       stretch row gates nothing.
+   * - Window fault
+     - The planted doubling of the window's timing capacitor is not caught. It lengthens the
+       window from 2.07 to 2.78 ns at typical, because the capacitor's ramp is about 0.7 ns of
+       the window and the rest is gate delay, and the model's bandwidth stays at 0.615 GHz,
+       above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
+   * - Bench time
+     - On the extracted core the cal bench takes 20 to 24 minutes a corner and tx 10 to 16,
+       against the 6 and 8 minutes of the architecture's budget, and CI took 80 minutes on 8
+       cores against the 30 minutes aimed at.
+   * - Driver at the top codes
+     - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
+       picked carrier is 3.8 to 4.2 GHz, so no row is missed.
+   * - Window at ff_1v9_cold
+     - 2.41 ns, 0.01 ns over the 2.2 +- 0.2 ns budget of the window; no row judges it.
