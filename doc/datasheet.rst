@@ -221,16 +221,16 @@ The following table gives the timing seen by the host.
 
    * - Parameter
      - Value
-   * - en rising to first possible burst
-     - 1 us + 38.8 us + 2 clk cycles, about 40 us
+   * - en rising to cal falling
+     - 39.84 us (model with blep_cal, every corner)
    * - cal_req rising to cal falling
-     - about 39 us
+     - the 38.8 us search and the request's synchroniser (not measured)
    * - sym high and low
      - at least 3 ns each
    * - data set-up to the rising edge of sym
      - 0.5 ns
    * - burst window after the rising edge of sym
-     - 2.2 ns +- 0.2 ns (section 5)
+     - 1.98 to 2.26 ns at the four corners (section 5)
    * - pulse rate
      - 50 Mpulse/s, 100 Mpulse/s as a stretch goal
 

@@ -22,131 +22,87 @@ divided by 32.
   (to blep_cal)   |  TSPC /32   |          |  buf + 2 pairs|    |  LC     |
                   +-------------+          +---------------+    +---------+
   core = ring + dac                   blep_tx = all analog blocks     blep = blep_tx + blep_cal
-```
 
 ## 1 Results
 
-The table gives the state of every row of the specification. The core (ring, DAC, starving
-mirror and its decoupling) is drawn (layout/core.tcl, doc/core_layout.png) and passes DRC and
-LVS. Every blep_tx figure below runs on the core's extracted netlist (capacitance only) with the
-other blocks on their schematics, and the last column names the bench and the netlist. The figures
-come from `bash .ci/run` on a fresh clone of commit 570fc9b (2026-12-21, this machine), that is
-`signoff run` of `signoff/blep.toml` (benches tx, cal, dac and idle) and of `signoff/core.toml`
-(bench core). The model
-does not exist yet. Rows that are not met stand in signoff/pending with their reasons.
+The datasheet, doc/datasheet.rst, gives every figure with the run and netlist that made it,
+the calibration sequence and timing, the pins, the crossings and mismatch results, the layout
+and application notes. The core (ring, DAC, starving mirror and its decoupling) is drawn
+(layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
+(capacitance only) with the other blocks on their schematics. The following table gives the state
+of every row of the specification from `signoff run` of both configurations in `bash .ci/run` on
+a fresh clone of commit 2e37446 (2026-12-21, this machine).
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | state | run, source |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | state | bench, source |
 |---|---|---|---|---|---|---|---|
-| function_tt (tx.errors) | 0 | 0 | | | | met | tx, extracted core |
-| function (tx.errors) | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
+| function_tt, function (tx.errors) | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
 | carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.027 | 3.902 | 3.961 | 4.056 | met | tx, extracted core |
 | range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.189 | 2.986 | 2.751 | 3.445 | met | cal, extracted core |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | met, 0.6 % margin at slow_cold | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | met | cal, extracted core |
 | step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.36 | 2.27 | 2.32 | met | cal, extracted core |
 | range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.092 | 4.485 | 4.333 | 5.684 | met | core, extracted |
-| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst of 30) | | | | met | dac, schematic |
+| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst) | | | | met | dac, schematic |
 | startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.626 | 0.630 | 0.408 | met | tx, extracted core |
 | peak (tx.peak_mv) | at least 100 mV | 162.0 | 107.8 | 125.2 | 213.1 | met | tx, extracted core |
 | correlation (tx.corr) | -1.0 to -0.9 | -0.992 | -0.939 | -0.965 | -0.992 | met | tx, extracted core |
+| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.991 | 3.926 | 3.945 | 4.030 | met | cal, model |
+| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.853 | 0.858 | 0.802 | 0.803 | met | cal, model |
+| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.565 | 3.498 | 3.544 | 3.628 | met | cal, model |
+| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.418 | 4.355 | 4.346 | 4.431 | met | cal, model |
+| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.18 | 0.31 | 0.17 | met | cal, model and extracted core |
 | energy (tx.energy_pj) | at most 80 pJ | 78.3 | | | | met | tx, extracted core |
 | energy_100 (tx.energy100_pj), stretch | at most 80 pJ | 71.3 | | | | met | tx, extracted core |
-| disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 0.46 | 0.038 | 0.038 | 5.65 | missed at fast_cold | idle, extracted core |
+| disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 0.46 | 0.038 | 0.038 | 5.66 | missed at fast_cold | idle, extracted core |
+| logic_bench (logic.failures) | 0 | 0 of 264 checks | | | | met | logic, model, Icarus |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met | logic, Icarus |
-| logic_bench, spectral rows, model_agreement | | | | | | open: no model |  |
-| setup, hold and routing of blep_cal | | | | | | open: no flow |  |
+| setup_slow, hold_slow (flow) | at least 0 ns | 0.361, 0.536 | | | | met | flow, routed blep_cal |
+| setup_fast, hold_fast (flow) | at least 0 ns | 2.713, 0.196 | | | | met | flow, routed blep_cal |
+| routing (flow.route_violations) | 0 | 0 | | | | met | flow, routed blep_cal |
 
-The tx bench also prints, unjudged, the picked code (11, 17, 22 and 7), the window
-(1.98 ns at fast_cold, just under the 2.0 ns of the window budget, to 2.26 ns at slow_cold), the crossings in the shortest window (13 or 14) and the supply current between
-bursts (302 uA at typical). carrier_shift_pct needs 14 crossings in a window, which only
-slow_cold (0.30 %) and fast_cold (-0.67 %) give; ring_burst.sp shows the shift of a 2.4 ns
-burst at every corner (design notes section 4). The core configuration's own run of its bench
-reads the core alone with its real next stages, slightly faster than blep_tx in calibration
-mode. The prescaler divides by 32 at codes 0 and 31 at every corner and at 1.1 x f(31) of each
-corner (benches/blocks/prescaler_ring.sp, schematic; design notes section 6). The crossings
-(`make crossings`, schematic) and the mismatch run (`make mismatch`, 10 samples at typical,
-extracted core, final cut) are recorded in design notes
-section 7.
-
-The runs are long on the extracted core. With the four corners side by side on this machine, cal
-took 14.5 minutes at slow_hot, 16 at slow_cold, 17 at typical and 20.5 at fast_cold, and tx about
-10 to 16 minutes a corner, against the 6 and 8 minutes the architecture budgets. `bash .ci/run`
-on a fresh clone of 570fc9b with an empty HOME exited 0 in 4355 s (73 minutes) on this 8-core
-machine, over the 30 minutes aimed at; block benches ran beside it for its first 15 minutes, and
-the run before it, on an idle machine, took 2969 s. signoff/blep.toml ended SIGNOFF OPEN (spec
-12 of 23 items, every failing row pending; both faults caught) and signoff/core.toml SIGNOFF
-PASS (DRC, LVS, range_high and its fault). Later commits change only the records.
+`bash .ci/run` on a fresh clone of 2e37446 with an empty HOME exited 0 in 4812 s (80 minutes)
+on this 8-core machine, over the 30 minutes aimed at (signoff/pending, bench_time): the spec
+group took 26 minutes and the four faults 42. signoff/blep.toml ended SIGNOFF OPEN, with all 23
+spec items passing and the faults shaper_cap_doubled, dac_bit_half and sar_fault caught. The
+fourth fault, window_fault, is not caught: the doubled timing capacitor lengthens the window by
+only about 0.7 ns and the model's bandwidth stays at 0.58 to 0.62 GHz, above the 0.5 GHz row
+(design notes section 9); it stands in signoff/pending as a listed miss. signoff/core.toml ended
+SIGNOFF PASS (DRC, LVS, range_high and its layout fault). `signoff run signoff/core.toml
+--release` on commit a7a58cc, whose core files are those of 2e37446, ended SIGNOFF PASS.
+`signoff run signoff/blep.toml --release` on commit ff01ad3 (the sources of 2e37446) ended
+SIGNOFF FAIL: spec passed 23 of 23, and faults failed on window_fault, which a release run may
+not leave open. Later commits change only the records.
 
 ## 2 Set-up
 
-The tools are ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`, with Python 3 and numpy. The project needs `signoff`, the sign-off command installed
-on the design machines; only its last line SIGNOFF PASS means signed off.
+The tools are ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, with Python 3,
+numpy and pytest (matplotlib for the plots). The project needs `signoff`, the sign-off command
+installed on the design machines; only its last line SIGNOFF PASS means signed off.
 
 ```
 python3 -m pip install pytest numpy
 make all
 ```
 
-`make all` netlists the leaves, builds the logic and draws the core (`make layout`). `make test`
-runs the measurement tests and the logic bench (pytest). `make tx` and `make cal` run the two
-command benches at one corner (`CORNER=tt` by default) through `signoff sim`, and
+The following table gives the make targets.
+
+| target | does |
+|---|---|
+| all | netlists the leaves, builds the logic and draws the core |
+| test | measurement, spectrum, model and logic tests (pytest) |
+| tx, cal | the two command benches at one corner (`CORNER=tt` by default) through `signoff sim` |
+| logic | the logic bench around the model and the reset test |
+| flow | blep_cal through the stock OpenROAD flow into build/flow, with its slack |
+| crossings | each block's shortest bench at the crossings of the ranges (outside CI) |
+| mismatch | the tx bench with 10 mismatch samples at typical (outside CI) |
+| records | the model's 1024-pulse record and calibration at every corner, from the cal bench's parameters of a sign-off run (`RUN=build/signoff/blep`, outside CI) |
+
 `signoff run signoff/blep.toml` and `signoff run signoff/core.toml` run every bench at every
-corner. `make crossings` runs each block's bench at the crossings of the ranges and `make
-mismatch` the tx bench with 10 mismatch samples, both outside CI. `bash .ci/run` does the build,
-the tests and both sign-off runs from a clean tree.
+corner, and `bash .ci/run` does the build, the tests and both sign-off runs from a clean tree.
+`python3 scripts/plots.py --run build/signoff/blep --label RUN` writes the datasheet's plots from a
+sign-off run (doc/core_layout.png comes from layout/plot.py).
 
-## 3 Ports
-
-The analog macro blep_tx has these ports. Digital levels are 0 and VDD.
-
-| port | dir | description |
-|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V |
-| en | in | macro enable; low holds the ring in reset and cuts every bias |
-| ibias | in | 10 uA reference current into the macro, 0.5 to 1.2 V |
-| cal | in | calibration mode from blep_cal |
-| code0 to code4 | in | DAC code from blep_cal |
-| sym | in | symbol strobe, one rising edge a symbol, high and low at least 3 ns |
-| data | in | BPSK bit, valid 0.5 ns before the rising edge of sym |
-| div | out | ring frequency divided by 32, rail to rail |
-| txp, txn | out | differential output into the 50 ohm load |
-
-The calibration logic blep_cal (rtl/blep_cal.sv) has these ports.
-
-| port | dir | description |
-|---|---|---|
-| clk | in | 16 MHz reference |
-| rst_n | in | asynchronous reset, released synchronously |
-| en | in | the macro's enable |
-| cal_req | in | starts a calibration |
-| div | in | prescaler output, up to 250 MHz |
-| cal | out | set at once by rst_n low or en low, cleared only when a search ends |
-| code[4:0] | out | DAC code, held between calibrations |
-| busy | out | high while cal is high, and from a request until the code is final |
-| cal_ok | out | the picked code's own count within 8 of 500 |
-
-## 4 Calibration sequence
-
-blep_cal drives cal high at once whenever rst_n or en is low, so the glue sends no burst while
-the macro is disabled or the bias is cut. When en rises, cal stays high and the ring runs in
-calibration mode. The bias network settles within 0.55 us of en rising (benches/blocks/wake.sp,
-schematic, starving gate within 0.2 mV of its final value: 478 ns at tt, 545 ns at slow_hot,
-523 ns at slow_cold and 448 ns at fast_cold). The search starts 16 clk cycles (1 us) after en
-rises, after a reset with en high, or on a rising edge of cal_req.
-
-The search takes nine steps of 69 clk cycles each, 38.8 us in all. Each step applies a code,
-waits 2 cycles, counts div for 64 cycles and reads the count back. Five steps set the bits from 4
-down to 0, keeping a bit while the count is below 500. Three steps count the final code and its
-two neighbours, and the one nearest 500 is kept, the lower one on a tie. The last step counts the
-picked code once more with cal still high, and cal_ok comes from that count. Only then does cal
-fall, so no burst sees the code change. If en falls during a search, the search stops, the code
-returns to the last picked one, and a new search starts 16 cycles after en returns. An en low
-pulse shorter than a clk period is caught by its own flop and restarts the search the same way.
-
-Bursts are sent only while cal is low. The glue latches cal together with data at the rising edge
-of sym, so a cal edge inside an open window neither starts nor cuts a burst.
-
-## 5 Files
+## 3 Files
 
 The tree holds the following folders.
 
@@ -156,9 +112,11 @@ The tree holds the following folders.
 | spice/ | core.spice (ring and DAC) and blep_tx.spice (every block) |
 | layout/ | core.tcl, the Magic script that draws the core, and plot.py |
 | benches/ | the cal and tx command benches, the dac, idle and core decks, block benches in blocks/ |
-| rtl/, tb/ | blep_cal.sv, its self-checking bench, reset test and table search |
-| scripts/ | waveform measurements, with tests in tests/ |
-| tests/ | measurement and logic tests, test inputs in cases/, planted faults in faults/ |
+| model/ | the real-number model of blep_tx and its calibration and record testbench |
+| rtl/, tb/ | blep_cal.sv, its self-checking bench, reset tests and table search |
+| flow/ | the OpenROAD flow configuration, SDC and run script of blep_cal |
+| scripts/ | waveform and spectrum measurements, long records and plots, with tests in tests/ |
+| tests/ | measurement, model and logic tests, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the mismatch configuration run by make mismatch |
-| doc/ | design review record, design notes and the layout picture |
+| doc/ | datasheet, design review record, design notes and plots |
