@@ -102,7 +102,7 @@ tx: netlist rtl
 
 # every block's shortest bench at the crossings of the supply, temperature,
 # process and passive ranges; make -j8 crossings runs them side by side
-CROSSINGS     := slow_cold ff_1v7_hot ss_1v9_cold ff_1v9_cold
+CROSSINGS     := slow_cold fast_hot ff_1v7_hot ss_1v9_cold ff_1v9_cold
 CROSS_BENCHES := ring_sweep driver prescaler prescaler_ring glue window
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
 
@@ -117,9 +117,10 @@ build/crossings/%.log: netlist
 	  || { cp build/blocks/$(basename $*).$(subst .,,$(suffix $*))/run.log $@; echo "$* failed"; }
 	@cp build/blocks/$(basename $*).$(subst .,,$(suffix $*))/run.log $@
 
-# the whole transmitter at typical with 10 fixed-seed mismatch samples
+# the whole transmitter at typical and at fast_hot with 10 fixed-seed
+# mismatch samples each
 mismatch: netlist rtl
-	signoff sim sweeps/mismatch.toml tx --corner tt --samples 10 --out build/signoff/mismatch
+	signoff sim sweeps/mismatch.toml tx --corner tt,fast_hot --samples 10 --out build/signoff/mismatch
 
 # the model's 1024-pulse record, spectrum and calibration at each corner, from
 # the parameters that the cal bench of a sign-off run wrote

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -88,10 +89,11 @@ def points(text):
 # Code sweep and search
 # ------------------------------------------------------------------------------
 
-def sweep(settings, codes=range(32), name="sweep"):
-    """Continuous ring frequency in GHz at each code asked, blep_tx in calibration mode."""
+def sweep(settings, codes=range(32), name="sweep", first_stop_ns=6.0):
+    """Continuous ring frequency in GHz at each code asked, blep_tx in calibration mode,
+    and the time in ns of the last crossing that each code's figure used."""
     codes = list(codes)
-    deck = write_deck(settings, "sweep.sp", name)
+    deck = write_deck(settings, "sweep.sp", name, {"first_stop": "%.4gn" % first_stop_ns})
     with open(deck) as source:
         text = source.read()
     loop = re.compile(r"^foreach k [\d ]+$", re.M)
@@ -100,15 +102,16 @@ def sweep(settings, codes=range(32), name="sweep"):
     with open(deck, "w") as out:
         out.write(loop.sub("foreach k " + " ".join(str(code) for code in codes), text))
 
-    table = {}
+    table, last = {}, {}
     for row in points(run_ngspice(settings, deck)):
         frequency = row.get("f_ghz")
         if frequency is None or not math.isfinite(frequency) or frequency <= 0:
             raise BenchError("code %s has no frequency" % row.get("code"))
         table[int(row["code"])] = frequency
+        last[int(row["code"])] = row.get("last_ns", math.nan)
     if sorted(table) != sorted(codes):
         raise BenchError("sweep gave codes %s, asked %s" % (sorted(table), sorted(codes)))
-    return table
+    return table, last
 
 
 def write_table(settings, table, name="table.txt"):
@@ -143,14 +146,27 @@ def search(settings):
     Each pass runs the search on the codes measured so far and measures the first code it
     counts that has no figure yet, since every decision before that one rests on
     measured figures. The pick is final when the search counts no unmeasured code."""
-    table = {}
+    table, last = {}, {}
     for _ in range(33):
         code, visits = pick_code(write_table(settings, table))
         missing = [visit for visit in visits if visit not in table]
         if not missing:
             return code, table
-        table.update(sweep(settings, [missing[0]], "code%02d" % missing[0]))
+
+        # A higher code runs faster, so it crosses before the nearest code below it did
+        below = [key for key in last if key < missing[0] and math.isfinite(last[key])]
+        stop = last[max(below)] + 0.2 if below else 6.0
+        measured, ends = sweep(settings, [missing[0]], "code%02d" % missing[0], stop)
+        table.update(measured)
+        last.update(ends)
     raise BenchError("search did not settle on measured codes")
+
+
+def cpu_minutes():
+    """CPU time of this bench and every simulation it waited for, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60.0
 
 
 def figure(name, value, digits=4):

@@ -2,7 +2,7 @@
 * ==============================================================================
 
 .param code=12
-.param stop=10n
+.param stop=7n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -48,7 +48,7 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=15
 save v(sym) v(xtx.win)
 tran 5p $&stop_time 0 20p
 wrdata burst.txt v(sym) v(xtx.win)

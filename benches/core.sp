@@ -62,12 +62,18 @@ Xic4  c4_s  c4        vdd 0 bench_inv
 * rshunt puts 10 Gohm from every node to ground (0.2 nA at most), so the
 * operating point converges quickly; trtol=15 halves the time steps and moved
 * a code's frequency by 0.004 % in the transmitter's own sweep.
+* Each run stops 0.2 ns after the last rise that the code before used, since
+* the next code runs faster. The time step is capped at 4 ps, so where a run
+* stops does not move its crossings. A code with fewer than 8 rises after 2 ns
+* by then is run again to the full 5.5 ns.
 .options klu rshunt=1e10 trtol=15
 .control
 set num_threads=1
 save v(p2) v(n2)
 let supply = @vdd[dc]
 let freq = vector(32)
+let full = 5.5e-9
+let stop = full
 let code_now = 0
 while code_now < 32
   let level = supply * (1 - (code_now - 2 * floor(code_now / 2)))
@@ -80,7 +86,14 @@ while code_now < 32
   alter vc3 dc = $&level
   let level = supply * (1 - (floor(code_now / 16) - 2 * floor(code_now / 32)))
   alter vc4 dc = $&level
-  tran 4p 5.5n
+  tran 4p $&stop
+  let above = (v(p2) gt v(n2)) * (time gt 2e-9)
+  let samples = length(above)
+  let rises = mean(above[1,samples-1] gt above[0,samples-2]) * (samples - 1)
+  if rises < 8 and stop < full
+    destroy all
+    tran 4p $&full
+  end
   let first = -1
   let last = -1
   meas tran first when v(p2)=v(n2) rise=1 from=2n
@@ -92,6 +105,7 @@ while code_now < 32
   let f_now = 6/(last-first)/1e9
   let freq[code_now] = f_now
   echo "code $&code_now: $&f_now GHz"
+  let stop = last + 0.2e-9
   destroy all
   let code_now = code_now + 1
 end
@@ -104,6 +118,7 @@ let step_max = 100*vecmax(step)
 echo "f_min_ghz = $&f_min"
 echo "f_max_ghz = $&f_max"
 echo "step_max_pct = $&step_max"
+shell sh $ROOT/benches/cpu.sh
 quit 0
 .endc
 .end

@@ -11,7 +11,8 @@ Vsup  vsup 0 {vdd}
 Lsup  vsup vcoil 1n
 Vsense vcoil vfeed 0
 Rsup  vfeed vdd_macro 0.5
-Iref  vsup ibias {ibias_ua*1u}
+* The host's reference current is drawn through the sensed supply
+Iref  vfeed ibias {ibias_ua*1u}
 Rload txp txn 50
 Xdiv  div vsup 0 dff_load
 

@@ -48,7 +48,7 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=15
 save v(div) v(xtx.p2) v(xtx.n2) v(xtx.ring_en)
 tran 5p $&stop_time
 wrdata periods.txt v(div) v(xtx.p2) v(xtx.n2) v(xtx.ring_en)

@@ -1,6 +1,8 @@
 * sweep.sp : blep_tx in calibration mode, every code
 * ==============================================================================
 
+.param first_stop=6n
+
 * ------------------------------------------------------------------------------
 * Supply, reference and loads
 * ------------------------------------------------------------------------------
@@ -34,11 +36,18 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 * rshunt puts 10 Gohm from every node to ground (0.2 nA at most), so the
 * operating point of the held ring converges in a few hundred iterations.
 * trtol=15 halves the time steps; at code 0 it moved the frequency by 0.004 %.
+* Each run stops 0.2 ns after the 24th crossing of the code before, since the
+* next code runs faster. The time step is capped at 5 ps, so where a run stops
+* does not move its crossings. A code with fewer than 25 sign changes of
+* p2 - n2 by then is run again to the full 6 ns.
+.csparam first_stop = {first_stop}
 .options klu rshunt=1e10 trtol=15
 .control
 set num_threads=1
 save v(xtx.p2) v(xtx.n2)
 let supply = @vsup[dc]
+let full = 6e-9
+let stop = first_stop
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let level = supply * (1 - ($k - 2 * floor($k / 2)))
   alter vc0 dc = $&level
@@ -50,7 +59,14 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vc3 dc = $&level
   let level = supply * (1 - (floor($k / 16) - 2 * floor($k / 32)))
   alter vc4 dc = $&level
-  tran 5p 6n
+  tran 5p $&stop
+  let above = v(xtx.p2) gt v(xtx.n2)
+  let samples = length(above)
+  let changes = mean(abs(above[1,samples-1] - above[0,samples-2])) * (samples - 1)
+  if changes < 25 and stop < full
+    destroy all
+    tran 5p $&full
+  end
   let first = -1
   let last = -1
   meas tran first when v(xtx.p2)=v(xtx.n2) cross=8
@@ -60,7 +76,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     quit 1
   end
   let f_ghz = 8/(last-first)/1e9
-  echo "point code = $k f_ghz = $&f_ghz"
+  let last_ns = last*1e9
+  echo "point code = $k f_ghz = $&f_ghz last_ns = $&last_ns"
+  let stop = last + 0.2e-9
   destroy all
 end
 .endc

@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benchlib import BenchError, corner, figure, run_ngspice, search, write_deck
-from scripts import measure
+from benchlib import BenchError, corner, cpu_minutes, figure, run_ngspice, search, write_deck
+from scripts import measure, spectrum
 from scripts.waveform import read_wrdata
 
 PATTERN   = [1, 1, 0, 0, 1, 0, 1, 0]
@@ -21,6 +21,8 @@ RINGDOWN  = 1e-9
 PULSE     = 3.2e-9
 MIN_PEAK  = 0.05
 MIN_MATCH = 0.5
+SYMBOL    = 20e-9
+BAND_LEAD = 1e-9
 
 
 def resample(t, v, t0, t1, step=1e-12):
@@ -94,26 +96,12 @@ def division_errors(wave, vdd):
     return 0 if all(count == 32 for count in counts) else 1
 
 
-def main():
-    settings = corner()
+def analyse(settings, typical):
+    """Figures of the burst run and the division run in the bench's folder."""
     vdd = float(settings["vdd"])
-    typical = settings["corner"] == "tt"
-
-    code, table = search(settings)
-    print("search: counted %s, code %d"
-          % (", ".join("%d at %.4f GHz" % (key, table[key]) for key in sorted(table)), code))
-
-    # The 100 Mpulse/s symbols run at typical only
-    span = "250n" if typical else "166n"
-    deck = write_deck(settings, "tx.sp", "tx", {"code": code, "wake": "%gn" % (WAKE * 1e9), "span": span})
-    run_ngspice(settings, deck, minutes=38)
-
     wave = read_wrdata(os.path.join(settings["dir"], "tx_bursts.txt"))
     symbols = bursts(wave, vdd, SLOW_SYM)
-    if typical:
-        fast = bursts(wave, vdd, FAST_SYM)
-    else:
-        fast = []
+    fast = bursts(wave, vdd, FAST_SYM) if typical else []
 
     # The '1' pulse is the mean of the bursts, each taken with the sign of its bit. A macro
     # that ignores its data gives a zero reference and fails every symbol.
@@ -148,6 +136,13 @@ def main():
     current = -wave["i(vsense)"]
     idle = [np.mean(current[(t > start - 6e-9) & (t < start - 1e-9)]) for start in SLOW_SYM[1:]]
 
+    # Mean spectrum of the 50 Mpulse/s bursts, one symbol period each from
+    # just before its sym edge
+    try:
+        band = spectrum.burst_band(t, out, SLOW_SYM[0] - BAND_LEAD, SYMBOL, len(SLOW_SYM))
+    except spectrum.SpectrumError as error:
+        raise BenchError("burst spectrum: %s" % error)
+
     carriers = [b["carrier"] for b in judged]
     figure("carrier_ghz", max(carriers, key=lambda f: abs(f - 4.0)), 5)
     figure("settle_ns", measure.worst([b["settle"] for b in judged], "higher"))
@@ -160,12 +155,30 @@ def main():
     figure("window_ns", min((b["fall"] - b["rise"]) * 1e9 for b in opened))
     figure("crossings", min(b["crossings"] for b in opened), 3)
     figure("idle_ua", -max(idle, key=abs) * 1e6)
-    figure("code", code, 3)
+    figure("tx_bw10_ghz", band["bw10_ghz"], 5)
     shifts = [b["shift"] for b in judged if "shift" in b]
     if shifts:
         figure("carrier_shift_pct", max(shifts, key=abs))
     else:
         print("carrier_shift_pct: no window holds the 14 crossings it needs")
+
+
+def main():
+    settings = corner()
+    typical = settings["corner"] == "tt"
+
+    code, table = search(settings)
+    print("search: counted %s, code %d"
+          % (", ".join("%d at %.4f GHz" % (key, table[key]) for key in sorted(table)), code))
+
+    # The 100 Mpulse/s symbols run at typical only
+    span = "250n" if typical else "170n"
+    deck = write_deck(settings, "tx.sp", "tx", {"code": code, "wake": "%gn" % (WAKE * 1e9), "span": span})
+    run_ngspice(settings, deck, minutes=38)
+
+    analyse(settings, typical)
+    figure("code", code, 3)
+    figure("cpu_min", cpu_minutes(), 3)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,8 @@ Vsup  vsup 0 {vdd}
 Lsup  vsup vcoil 1n
 Vsense vcoil vfeed 0
 Rsup  vfeed vdd_macro 0.5
-Iref  vsup ibias {ibias_ua*1u}
+* The host's reference current is drawn through the sensed supply
+Iref  vfeed ibias {ibias_ua*1u}
 Rload txp txn 50
 Xdiv  div vsup 0 dff_load
 
@@ -70,15 +71,18 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 * Bursts at the picked code, then code 31 in calibration mode
 * ------------------------------------------------------------------------------
 .csparam stop_bursts = {wake+span}
-* 10 Gohm from every node to ground (0.2 nA at most) for a quick operating point
-.options klu rshunt=1e10
+* 10 Gohm from every node to ground (0.2 nA at most) for a quick operating point.
+* The burst run's time step is capped at 10 ps. With 20 ps the ring's phase
+* error put single bursts up to 1.5 % below a 5 ps run and scattered them by
+* 0.7 %; 10 ps with trtol=15 reads 0.3 % below it.
+.options klu rshunt=1e10 trtol=15
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=15
 save v(xtx.p2) v(xtx.n2) v(xtx.ring_en) v(txp) v(txn) v(sym) v(data) v(vsup) i(vsense)
-tran 5p $&stop_bursts 0 20p
+tran 5p $&stop_bursts 0 10p
 wrdata tx_bursts.txt v(xtx.p2) v(xtx.n2) v(xtx.ring_en) v(txp) v(txn) v(sym) v(data) v(vsup) i(vsense)
 destroy all
 save v(xtx.p1) v(xtx.n1) v(div)

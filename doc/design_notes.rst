@@ -889,3 +889,93 @@ Gray copy limits setup at 250 MHz and the slow corner. Two changes closed it: th
 mapping was turned off (ADDER_MAP_FILE empty), so the increment is built from gates instead of a
 rippling carry, and resizing was allowed across cell footprints, which gave about 60 ps. The
 routed block has 657 cells (6521 um2) and setup slack of 0.361 ns at the slow corner.
+
+10 Bench cost and resolution
+============================
+
+The locked corners gained fast_hot (ff, 1.9 V, 70 C, low R and C, 10.5 uA), and CI must stay
+within 200 CPU minutes on the machines' 2-core set size. The second cut's benches were first
+timed at tt, slow_cold and fast_hot with `signoff sim` on this machine, seven runs side by side:
+cal took 11.0 to 12.1 CPU minutes a corner (sweep 7.0 to 7.9, 10-period run 3.8), tx 5.8 to
+7.7 and core.toml's bench 5.5 at tt. The changes below cut that without moving a figure, except
+where the time step of the tx bench is noted.
+
+The 32-code sweep of the cal bench, the codes that the tx bench's search measures and the sweep
+of core.toml's bench each stop 0.2 ns after the last crossing that the code before used, since
+a higher code runs faster. Their time step is capped by the print step (5 ps and 4 ps), so the
+point where a run stops does not move its crossings, and a code with too few crossings by then
+is run again to the old length. The cal bench's window run stops at 7 ns instead of 10 ns
+(its time step is capped at 20 ps). The cal tables at tt, slow_cold and fast_hot and core.toml's
+table at tt are identical to the old benches' to every printed digit, and so is every cal figure
+at tt and slow_cold.
+
+The 10-period agreement run keeps its ten div periods. The ring's frequency in calibration mode
+still creeps up after the ring starts: at tt it reads 3.9908 GHz over its first 32 cycles and
+3.9959 GHz after 70 ns, and at slow_cold 3.9774 against 3.9954 GHz. The reference node ibias
+carries the gates of the DAC's 69 units on a 10 uA diode (a time constant near 25 ns), and the
+4 mV step of pbias when the ring starts reaches it through the units' gate-drain capacitance
+(periods run at tt with pbias, vr, vdd_macro and ibias saved). Over three periods the agreement
+reads 0.01 % at tt and 0.19 % at slow_cold, against 0.09 % and 0.31 % over ten, and a run with
+the time step halved to 2.5 ps moves the ten-period figure by only 0.007 %, so a shorter run
+would read a different figure rather than the same one at a coarser resolution.
+
+The tx bench's burst run took its time step from the error control, capped at 20 ps, and the
+single bursts of one run then scattered by 0.7 % in carrier at slow_cold (3.961 to 3.989 GHz).
+The following table gives the burst run at slow_cold, code 22, with the time step cap and the
+truncation tolerance varied (the same deck, bursts and division, on this machine with up to
+nine runs side by side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap, trtol
+     - carrier of single bursts GHz
+     - carrier figure GHz
+     - corr
+     - peak mV
+     - CPU s
+   * - 20 ps, 7 (second cut)
+     - 3.966 to 3.997
+     - 3.9656
+     - -0.982
+     - 124.8
+     - 245
+   * - 20 ps, 15
+     - 3.957 to 3.970
+     - 3.9568
+     - -0.986
+     - 124.8
+     - 131
+   * - 10 ps, 7
+     - 3.996 to 4.005
+     - 4.0046
+     - -0.976
+     - 126.3
+     - 240
+   * - 10 ps, 15 (now)
+     - 3.998 to 4.005
+     - 4.0051
+     - -0.985
+     - 126.2
+     - 184
+   * - 5 ps, 7
+     - 4.008 to 4.018
+     - 4.0176
+     - -0.976
+     - 127.1
+     - 323
+   * - 5 ps, 15
+     - 4.009 to 4.018
+     - 4.0175
+     - -0.979
+     - 127.0
+     - 355
+
+With the 20 ps cap the carrier figure read 1.3 to 1.5 % below the 5 ps run and the figures depend on the
+accidents of the step sequence: the second cut's own run read 3.9607 GHz and -0.9647 with the
+reference current moved from one supply node to another. The tx bench now caps the burst run at
+10 ps with trtol = 15, which reads 0.31 % below the 5 ps run and costs about a quarter less CPU
+time than the second cut's run. The correlation moves by up to 0.01 between runs that differ
+only in the time step, so 0.01 is its resolution in this bench. A shorter calibration phase
+before the bursts (12 ns instead of 30 ns) moved the first burst's carrier by 0.25 % and the
+correlation from -0.985 to -0.954, so the tx bench keeps its 30 ns.

@@ -108,6 +108,32 @@ def band(freq, power, fraction=0.1):
     return float(low), float(high)
 
 
+def burst_band(t, v, first, period, count, step=5e-12):
+    """-10 dB band of the mean spectrum of count symbol periods from first, in GHz.
+
+    t and v are a simulator's waveform at its own time points; the span is
+    resampled at step before the periodogram."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise SpectrumError(f"waveform of {t.shape} times and {v.shape} values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise SpectrumError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise SpectrumError("waveform time does not increase")
+    if count < 1:
+        raise SpectrumError(f"{count} symbol periods asked")
+    last = first + count * period
+    if first < t[0] or last > t[-1]:
+        raise SpectrumError(f"symbols from {first * 1e9:g} to {last * 1e9:g} ns lie outside the "
+                            f"waveform, {t[0] * 1e9:g} to {t[-1] * 1e9:g} ns")
+    grid = first + step * np.arange(int(round(count * period / step)))
+    freq, power = psd(np.interp(grid, t, v), step, period)
+    low, high = band(freq, power)
+    return {"centre_ghz": (low + high) / 2e9, "bw10_ghz": (high - low) / 1e9,
+            "low_ghz": low / 1e9, "high_ghz": high / 1e9}
+
+
 def measure(path, period_ns):
     _, v, step = read_record(path)
     freq, power = psd(v, step, period_ns * 1e-9)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -301,3 +302,26 @@ def test_read_bad_files():
             error = fails(lambda: read_wrdata(path), name, word)
             assert isinstance(error, WaveformError)
         fails(lambda: read_wrdata(Path(folder) / "absent.txt"), "absent.txt", "no such")
+
+
+def test_fine_steps_late_in_a_run(tmp_path):
+    # each bench that writes a waveform prints enough digits for femtosecond steps at 217 ns
+    benches = sorted((CASES.parents[1] / "benches").glob("*.sp"))
+    written = [path for path in benches if "wrdata" in path.read_text()]
+    assert written, "no bench writes a waveform"
+    deck = (CASES / "fine_steps.sp").read_text()
+    for bench in written:
+        digits = re.findall(r"^option numdgt=(\d+)$", bench.read_text(), re.M)
+        assert len(digits) == 1, f"{bench.name} sets its digits {len(digits)} times"
+        (tmp_path / "fine_steps.sp").write_text(deck.replace("DIGITS", digits[0]))
+        subprocess.run(["ngspice", "-b", "fine_steps.sp"], cwd=tmp_path, check=True, capture_output=True)
+        wave = read_wrdata(tmp_path / "fine_steps.txt")
+        assert wave.time[-1] > 218e-9
+        assert np.diff(wave.time).min() < 1e-13, f"{bench.name}: the case took no step under 0.1 ps"
+
+
+def test_seven_digits_fail_the_reader(tmp_path):
+    # the reader keeps its check: times printed alike are never taken as a waveform
+    (tmp_path / "fine_steps.sp").write_text((CASES / "fine_steps.sp").read_text().replace("DIGITS", "7"))
+    subprocess.run(["ngspice", "-b", "fine_steps.sp"], cwd=tmp_path, check=True, capture_output=True)
+    fails(lambda: read_wrdata(tmp_path / "fine_steps.txt"), "time does not increase")

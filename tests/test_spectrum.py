@@ -186,3 +186,53 @@ def test_record_shorter_than_a_period(tmp_path):
     short = write_record(tmp_path / "short.txt", t[:2000], v[:2000])
     fails(lambda: spectrum.measure(short, 20), "no whole")
     fails(lambda: spectrum.measure(short, 0.0123), "whole number")
+
+
+# ------------------------------------------------------------------------------
+# Band of a simulator's bursts
+# ------------------------------------------------------------------------------
+
+def simulator_times(stop, seed=3):
+    # uneven steps of 2 to 20 ps, as a transient run takes them
+    steps = np.random.default_rng(seed).uniform(2e-12, 20e-12, int(stop / 5e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t < stop]
+
+
+def bursts(t, sigma_ns, freq_ghz=4.0, count=8, first=40e-9):
+    signs = [1, 1, -1, -1, 1, -1, 1, -1]
+    v = np.zeros_like(t)
+    for k in range(count):
+        s = t - (first + k * PERIOD + 2e-9)
+        v += signs[k % 8] * 0.15 * gaussian_pulse(s, freq_ghz * 1e9, sigma_ns * 1e-9)
+    return v
+
+
+def test_burst_band_known_pulse():
+    t = simulator_times(205e-9)
+    figures = spectrum.burst_band(t, bursts(t, 0.4), 39e-9, PERIOD, 8)
+    assert abs(figures["bw10_ghz"] / bw10_ghz(0.4) - 1) < 0.02
+    assert abs(figures["centre_ghz"] - 4.0) < 0.01
+
+
+def test_burst_band_follows_pulse_length():
+    t = simulator_times(205e-9)
+    short = spectrum.burst_band(t, bursts(t, 0.4), 39e-9, PERIOD, 8)
+    long = spectrum.burst_band(t, bursts(t, 0.8, freq_ghz=4.5), 39e-9, PERIOD, 8)
+    assert abs(short["bw10_ghz"] / long["bw10_ghz"] - 2) < 0.05
+    assert abs(long["centre_ghz"] - 4.5) < 0.01
+
+
+def test_burst_band_bad_waveforms():
+    t = simulator_times(205e-9)
+    v = bursts(t, 0.4)
+    fails(lambda: spectrum.burst_band([], [], 39e-9, PERIOD, 8), "waveform")
+    fails(lambda: spectrum.burst_band(t, v[:-1], 39e-9, PERIOD, 8), "waveform")
+    garbled = np.array(v)
+    garbled[1000] = np.nan
+    fails(lambda: spectrum.burst_band(t, garbled, 39e-9, PERIOD, 8), "not finite")
+    stalled = np.array(t)
+    stalled[500] = stalled[499]
+    fails(lambda: spectrum.burst_band(stalled, v, 39e-9, PERIOD, 8), "does not increase")
+    fails(lambda: spectrum.burst_band(t, v, 39e-9, PERIOD, 9), "outside")
+    fails(lambda: spectrum.burst_band(t, np.zeros_like(t), 39e-9, PERIOD, 8), "no power")

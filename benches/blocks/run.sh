@@ -16,6 +16,7 @@ case $corner in
   slow_hot)  process=ss rescap=res_high__cap_high       fetpar=ss respar=high cappar=high vdd=1.7 temp=70 ibias=9.5 ;;
   slow_cold) process=ss rescap=res_high__cap_high       fetpar=ss respar=high cappar=high vdd=1.7 temp=0  ibias=9.5 ;;
   fast_cold) process=ff rescap=res_low__cap_low         fetpar=ff respar=low  cappar=low  vdd=1.9 temp=0  ibias=10.5 ;;
+  fast_hot)  process=ff rescap=res_low__cap_low         fetpar=ff respar=low  cappar=low  vdd=1.9 temp=70 ibias=10.5 ;;
   # crossings of the specification's ranges, outside sign-off
   ff_1v7_hot)  process=ff rescap=res_high__cap_high     fetpar=ff respar=high cappar=high vdd=1.7 temp=70 ibias=9.5 ;;
   ss_1v9_cold) process=ss rescap=res_low__cap_low       fetpar=ss respar=low  cappar=low  vdd=1.9 temp=0  ibias=10.5 ;;

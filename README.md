@@ -22,6 +22,7 @@ divided by 32.
   (to blep_cal)   |  TSPC /32   |          |  buf + 2 pairs|    |  LC     |
                   +-------------+          +---------------+    +---------+
   core = ring + dac                   blep_tx = all analog blocks     blep = blep_tx + blep_cal
+```
 
 ## 1 Results
 
@@ -94,7 +95,7 @@ The following table gives the make targets.
 | logic | the logic bench around the model and the reset test |
 | flow | blep_cal through the stock OpenROAD flow into build/flow, with its slack |
 | crossings | each block's shortest bench at the crossings of the ranges (outside CI) |
-| mismatch | the tx bench with 10 mismatch samples at typical (outside CI) |
+| mismatch | the tx bench with 10 mismatch samples at typical and at fast_hot (outside CI) |
 | records | the model's 1024-pulse record and calibration at every corner, from the cal bench's parameters of a sign-off run (`RUN=build/signoff/blep`, outside CI) |
 
 `signoff run signoff/blep.toml` and `signoff run signoff/core.toml` run every bench at every
