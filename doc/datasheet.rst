@@ -6,17 +6,20 @@ BLEP calibrated impulse-radio UWB transmitter macro
 =============
 
 BLEP is a duty-cycled impulse-radio UWB transmitter macro on SKY130 for a subcutaneous
-neural-recording implant. Each symbol opens a 2.2 ns window in which a gated two-stage
-differential ring runs near 4.0 GHz, and a BPSK driver pushes the carrier with the data's sign
+neural-recording implant. Each symbol opens a window of about 2.1 ns (1.93 to 2.26 ns over the
+five corners) in which a gated two-stage differential ring runs near 4.0 GHz, and a BPSK driver pushes the carrier with the data's sign
 into an LC shaping network and a 50 ohm antenna. A 5-bit current DAC on a fixed base current sets
 the ring's frequency through the mirror that starves it. The calibration logic blep_cal sets the
 DAC code at power-up and on request by a successive-approximation search that counts the ring,
 divided by 32, over 4 us of the implant's 16 MHz reference.
 
 The ring's reset transistors hold each stage at a known, fully unbalanced state while the ring
-is disabled, and every device that would oppose them is switched off. The hold draws no current,
-and every burst starts with the same carrier phase and, through a keep-alive on the starved rail,
-at its running frequency.
+is disabled, and every device that would oppose them is switched off, so the ring itself draws
+nothing in the hold and every burst starts with the same carrier phase. The keep-alive on the
+starved rail, the bias network and the driver's restorers still draw 312 uA between bursts at
+typical and 466 to 496 uA at the other corners (tx bench, extracted core). The keep-alive holds
+the rail near its running voltage, and the first half period of a burst still runs 2.7 to 6.6 %
+long (block bench ring_burst.sp, schematic core at code 16).
 
 .. code-block:: text
 
@@ -55,7 +58,8 @@ The analog macro blep_tx has the following pins. Digital levels are 0 and VDD.
      - 1.7 to 1.9 V
    * - en
      - in
-     - macro enable; low holds the ring in reset and cuts every bias
+     - macro enable; low holds the ring in reset and cuts every bias but the reference
+       diode's, which grounds the ibias pin, so the host's reference current flows on
    * - ibias
      - in
      - 10 uA reference current sourced into the macro, pin at 0.5 to 1.2 V
@@ -160,7 +164,7 @@ The macro is specified over the following conditions.
      -
      - ohm
 
-Every figure in this datasheet comes from one of the four sign-off corners below, from the
+Every figure in this datasheet comes from one of the five sign-off corners below, from the
 crossings of section 7, or from the mismatch run of section 7.
 
 .. list-table::
@@ -196,6 +200,15 @@ crossings of section 7, or from the mismatch run of section 7.
      - 0 C
      - low
      - 10.5 uA
+   * - fast_hot
+     - ff
+     - 1.9 V
+     - 70 C
+     - low
+     - 10.5 uA
+
+A current-starved ring at a fixed current runs faster hot, so the fastest ring is at fast_hot,
+not at fast_cold.
 
 4 Calibration sequence and timing
 =================================
@@ -229,8 +242,8 @@ The following table gives the timing seen by the host.
      - at least 3 ns each
    * - data set-up to the rising edge of sym
      - 0.5 ns
-   * - burst window after the rising edge of sym
-     - 1.98 to 2.26 ns at the four corners (section 5)
+   * - burst window (ring_en high) after the rising edge of sym
+     - 1.93 to 2.26 ns at the five corners (section 5)
    * - pulse rate
      - 50 Mpulse/s, 100 Mpulse/s as a stretch goal
 
@@ -248,17 +261,19 @@ cal falls at 39.8 us.
 5 Electrical characteristics
 ============================
 
-The following table gives the figures of the transmitter at the four corners after
+The following table gives the figures of the transmitter at the five corners after
 calibration. Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone
-of commit 2e37446 (2026-12-21, this machine). The last column names the bench and the netlist:
+of commit 676ed58 (2026-12-21, this machine). The last column names the bench and the netlist:
 "extracted core" means the drawn core's extracted netlist (capacitance only) with the other
 blocks on their schematics. Energy is judged at typical only, and the other corners are given
-for information. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm of series loss at every
-corner.
+for information. The energy and the currents count the host's reference current, which the
+benches draw from the supply they measure. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm
+of series loss at every corner. A carrier shift is given only where a burst holds the 14
+crossings it needs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 9 9 9 9 22
+   :widths: 28 12 8 8 8 8 8 20
 
    * - Parameter
      - Limit
@@ -266,13 +281,15 @@ corner.
      - slow_hot
      - slow_cold
      - fast_cold
+     - fast_hot
      - Bench, netlist
    * - Carrier after calibration, GHz
      - 3.8 to 4.2
-     - 4.027
-     - 3.902
-     - 3.961
-     - 4.056
+     - 4.043
+     - 3.947
+     - 4.005
+     - 4.055
+     - 4.080
      - tx, extracted core
    * - Picked code
      - 
@@ -280,6 +297,7 @@ corner.
      - 17
      - 22
      - 7
+     - 1
      - tx and cal, extracted core
    * - Lowest code frequency f(0), GHz
      - at most 3.7
@@ -287,6 +305,7 @@ corner.
      - 2.986
      - 2.751
      - 3.445
+     - 3.901
      - cal, extracted core
    * - Highest code frequency f(31), GHz
      - at least 4.3
@@ -294,6 +313,7 @@ corner.
      - 4.479
      - 4.326
      - 5.686
+     - 5.799
      - cal, extracted core
    * - Largest code step
      - at most 2.5 %
@@ -301,62 +321,87 @@ corner.
      - 2.36 %
      - 2.27 %
      - 2.32 %
+     - 2.36 %
      - cal, extracted core
    * - Start-up to 90 % of amplitude, ns
      - at most 1.0
-     - 0.510
-     - 0.626
-     - 0.630
-     - 0.408
+     - 0.509
+     - 0.622
+     - 0.629
+     - 0.404
+     - 0.434
      - tx, extracted core
    * - Peak into 50 ohm, mV
      - at least 100
-     - 162.0
-     - 107.8
-     - 125.2
-     - 213.1
+     - 162.1
+     - 110.5
+     - 126.2
+     - 213.5
+     - 185.3
      - tx, extracted core
    * - Correlation of '1' and '0' pulses
      - -1.0 to -0.9
-     - -0.992
-     - -0.939
-     - -0.965
-     - -0.992
+     - -0.995
+     - -0.988
+     - -0.985
+     - -0.998
+     - -0.999
      - tx, extracted core
    * - Energy per pulse at 50 Mpulse/s, pJ
      - at most 80 (tt)
-     - 78.3
-     - 66.2
-     - 72.1
-     - 90.4
+     - 78.7
+     - 66.8
+     - 72.4
+     - 90.7
+     - 84.8
      - tx, extracted core
    * - Energy per pulse at 100 Mpulse/s, pJ (stretch)
      - at most 80 (tt)
-     - 71.3
+     - 71.6
+     - 
      - 
      - 
      - 
      - tx, extracted core
    * - Burst window, ns
      - 
-     - 2.074
-     - 2.154
-     - 2.261
-     - 1.979
+     - 2.077
+     - 2.155
+     - 2.263
+     - 1.983
+     - 1.930
+     - tx, extracted core
+   * - Ring crossings in the shortest burst
+     - 
+     - 13
+     - 13
+     - 14
+     - 14
+     - 13
+     - tx, extracted core
+   * - Carrier shift, six cycles one half period earlier
+     - 
+     - -0.05 %
+     - 
+     - 0.25 %
+     - -0.65 %
+     - 
      - tx, extracted core
    * - Supply current between bursts, uA
      - 
-     - 302
-     - 456
-     - 473
-     - 474
+     - 312
+     - 466
+     - 496
+     - 480
+     - 491
      - tx, extracted core
    * - Disabled current at 70 C, uA (stretch)
      - at most 1
-     - 0.46
-     - 0.038
-     - 0.038
-     - 5.66
+     - 10.5
+     - 9.54
+     - 9.54
+     - 16.2
+     - 16.2
      - idle, extracted core
    * - Continuous frequency at the pick, 10 div periods, GHz
      - 
@@ -364,6 +409,7 @@ corner.
      - 3.988
      - 3.992
      - 3.982
+     - not measured
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
@@ -371,6 +417,7 @@ corner.
      - 0.18 %
      - 0.31 %
      - 0.17 %
+     - not measured
      - cal, model and extracted core
    * - Driver tail current, mA
      - 
@@ -378,6 +425,7 @@ corner.
      - 5.68
      - 5.94
      - 7.38
+     - 7.58
      - cal, schematic
    * - Tank capacitance across txp and txn, pF
      - 
@@ -385,28 +433,31 @@ corner.
      - 3.94
      - 3.94
      - 3.12
+     - 3.12
      - cal, schematic
 
-The frequency against code at the four corners (cal bench, extracted core) is shown below. Every
-corner covers 3.7 to 4.3 GHz, and slow_cold reaches 4.3 GHz with 0.6 % to spare.
+The frequency against code at the five corners (cal bench, extracted core) is shown below. At
+fast_hot the whole table lies above 3.7 GHz, so range_low is missed there (section 10). The other
+corners cover 3.7 to 4.3 GHz, and slow_cold reaches 4.3 GHz with 0.6 % to spare.
 
 .. image:: frequency_code.png
    :width: 560
 
 A burst at txp-txn (tx bench at typical, extracted core) is shown below. The ring leaves reset
-at the rising edge of sym, and the tank rings up within about 1 ns and decays with its time
-constant of 0.24 ns after the window closes.
+when ring_en rises, which follows the rising edge of sym through the window and the glue, and
+its first crossing comes about 0.46 ns later. The tank rings up within about 1 ns and decays
+with its time constant of 0.24 ns after the window closes.
 
 .. image:: burst.png
    :width: 560
 
 The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic, typical), with its
 smallest step at 0.891 LSB. The disabled current, taken at 70 C with each corner's process and
-supply, misses the stretch goal with ff devices at 1.9 V (5.66 uA) and meets it at the other
-corners. Its path at that corner was not traced. The energy per
-pulse at fast_cold (90.4 pJ) is above 80 pJ, which the specification judges at typical only.
-The calibration logic has no unknown output after reset, in RTL and on the synthesised netlist
-(section 8).
+supply, now counts the host's reference current, which the reference diode's switch still sinks
+while en is low, so it reads 9.5 to 16.2 uA against the stretch goal of 1 uA. The energy per pulse
+at fast_cold (90.7 pJ) and fast_hot (84.8 pJ) is above 80 pJ, which the specification judges at
+typical only. The calibration logic has no unknown output after reset, in RTL and on the
+synthesised netlist (section 8).
 
 6 Spectrum
 ==========
@@ -421,8 +472,10 @@ then sends 64 BPSK pulses at 50 Mpulse/s with seeded data. scripts/spectrum.py t
 periodogram of the record's 20 ns symbol periods and finds the band around the peak that lies
 within 10 dB of it.
 
-The following table gives the 64-pulse figures (cal bench, model with parameters from the
-extracted core and the schematic blocks, `signoff run` in `bash .ci/run`, commit 2e37446).
+The following table gives the 64-pulse figures of the model (cal bench, model with parameters
+from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
+the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
+`signoff run` in `bash .ci/run` on commit 676ed58.
 
 .. list-table::
    :header-rows: 1
@@ -433,53 +486,72 @@ extracted core and the schematic blocks, `signoff run` in `bash .ci/run`, commit
      - slow_hot
      - slow_cold
      - fast_cold
+     - fast_hot
    * - Model's picked code
-     -
+     - 
      - 11
      - 17
      - 22
      - 7
+     - 1
    * - Centre of the -10 dB band, GHz
      - 3.7 to 4.3
      - 3.991
      - 3.926
      - 3.945
      - 4.030
+     - 4.066
    * - -10 dB bandwidth, GHz
      - at least 0.5
      - 0.853
      - 0.858
      - 0.802
      - 0.803
+     - 0.837
    * - Lower -10 dB edge, GHz
      - at least 3.1
      - 3.565
      - 3.498
      - 3.544
      - 3.628
+     - 3.647
    * - Upper -10 dB edge, GHz
      - at most 10.6
      - 4.418
      - 4.355
      - 4.346
      - 4.431
+     - 4.484
    * - Model's burst carrier, GHz
-     -
+     - 
      - 3.988
      - 3.934
      - 3.973
      - 4.015
+     - 4.045
+   * - -10 dB band of the tx bench's 8 bursts, GHz
+     - 
+     - 0.916
+     - 1.007
+     - 1.083
+     - 0.860
+     - 0.938
 
 The model picks the same code as the search on the transistor table at every corner. Its burst
-carrier lies within 1.1 % of the transistors' (tx bench) at every corner. The 64-pulse spectrum
-at typical is shown below against the 3.1 to 10.6 GHz band.
+carrier lies 0.3 to 1.4 % below the transistors' (tx bench) at every corner. The transistor
+bursts' band is 7 to 35 % wider than the model's, because the driver's tails switch on with
+ring_en, before the ring's first crossing, and the step that enters the tank then is a
+precursor that the model does not carry. The 64-pulse spectrum at typical is shown below
+against the 3.1 to 10.6 GHz band.
 
 .. image:: spectrum.png
    :width: 560
 
 The long records are made outside CI by `make records`, which runs the model with each corner's
 parameters from a sign-off run for a calibration and a 1024-pulse record (seed 1). The
-following table gives the figures from the parameters of the CI run above.
+following table gives the figures from the parameters of the CI run on commit 2e37446, whose
+cal figures at these four corners are those of the table above; fast_hot was not a corner
+then, and `make records` was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -527,8 +599,11 @@ the others only in its sign, so the mean periodogram does not depend on the reco
 7 Crossings and mismatch
 ========================
 
-The crossings of the specification's ranges were run once on each block's shortest bench,
-outside CI (`make crossings`, schematic, commit 570fc9b): slow_cold, ff_1v7_hot (ff, 1.7 V,
+The runs of this section were made before fast_hot became a sign-off corner and before the tx
+bench's burst run took its 10 ps time step. `make crossings` and `make mismatch` now include
+fast_hot, and neither was run again. The crossings of the specification's ranges were run once
+on each block's shortest bench, outside CI (`make crossings`, schematic, commit 570fc9b):
+slow_cold, ff_1v7_hot (ff, 1.7 V,
 70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and C) and ff_1v9_cold (ff, 1.9 V, 0 C,
 high R and C). The following table gives the main figures of each block there.
 
@@ -653,7 +728,7 @@ bounds the three crossings (the count window into the div domain, the counter's 
 Gray-coded count back into the clk domain) to one div period. The routed design is timed in
 OpenROAD at the library's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, one
 corner a session, with parasitics extracted by OpenRCX and a 5 % derate. The following table
-gives the figures of the flow bench (`signoff run` in `bash .ci/run`, commit 2e37446).
+gives the figures of the flow bench (`signoff run` in `bash .ci/run`, commit 676ed58).
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +792,8 @@ Integrating blep_cal
 10 Unmet and open rows
 ======================
 
-Every binding row of the specification is met at every corner. The following items are not.
+Every binding row of the specification is met at tt, slow_hot, slow_cold and fast_cold. The
+following items are not met, or not built.
 
 .. list-table::
    :header-rows: 1
@@ -725,18 +801,27 @@ Every binding row of the specification is met at every corner. The following ite
 
    * - Item
      - State
+   * - Code range at fast_hot
+     - f(0) is 3.901 GHz against at most 3.7 GHz (range_low). The ring runs faster hot at a
+       fixed current, and the second cut's ring and DAC cannot cover 3.7 to 4.3 GHz at both
+       fast_hot and slow_cold.
+   * - Model agreement at fast_hot
+     - The prescaler does not divide by 32 at the picked code 1 (3.99 GHz): in the cal bench's
+       10-period run div counts 21 to 35 ring cycles between its edges, so the continuous
+       frequency over 10 div periods is not measured. The model's own figures at fast_hot are
+       measured and met.
    * - Disabled current at 70 C (stretch)
-     - 5.66 uA with ff devices at 1.9 V against at most 1 uA; met at the other corners. A
-       stretch row gates nothing.
+     - 9.5 to 16.2 uA against at most 1 uA, since the host's reference current flows on while en
+       is low. A stretch row gates nothing.
    * - Window fault
      - The planted doubling of the window's timing capacitor is not caught. It lengthens the
        window from 2.07 to 2.78 ns at typical, because the capacitor's ramp is about 0.7 ns of
        the window and the rest is gate delay, and the model's bandwidth stays at 0.615 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
    * - Bench time
-     - On the extracted core the cal bench takes 20 to 24 minutes a corner and tx 10 to 16,
-       against the 6 and 8 minutes of the architecture's budget, and CI took 80 minutes on 8
-       cores against the 30 minutes aimed at.
+     - cal takes about 9 CPU minutes a corner, tx 5 to 7 and core.toml's bench 4 to 5, against
+       the 8, 6 and 4 minutes of the architecture's budget (README section 1 gives the CI's
+       own time).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

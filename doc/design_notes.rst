@@ -812,6 +812,21 @@ First burst after calibration slow
   Fix: keep-alive of 24 um with its replica doubled (16 um PMOS, 8 um low-Vt NMOS). At
   slow_cold the correlation is -0.991 and at slow_hot -0.976.
 
+Burst carrier not resolved by the tx bench's time step
+  Cause: the burst run's time step was left to the error control under a 20 ps cap, about 13 ps
+  inside a burst, and the integration's phase error put single bursts 1.3 to 1.5 % below a run
+  capped at 5 ps and scattered them by 0.7 % (tx bench, slow_cold, code 22).
+  Fix: a 10 ps cap with trtol=15, which reads 0.3 % below the 5 ps run at a quarter less CPU time
+  than before (section 10).
+
+Prescaler miscounts at the lowest codes at fast_hot
+  Cause: not traced. With ff devices at 1.9 V and 70 C, div counts 21 to 35 ring cycles between
+  its edges at code 1 (3.99 GHz) where 16 are due (cal bench, 10-period run); the prescaler's
+  nodes were not plotted there. An earlier prescaler failed in the same way at code 0 at
+  fast_cold, where p1 rose in narrow peaks. The tx bench's search measures its codes on the
+  ring itself and checks division only at code 31, so only the cal bench sees this.
+  Fix: none yet. model_agreement is not measured at fast_hot and stands in signoff/pending.
+
 9 Model and calibration logic flow
 ==================================
 
@@ -979,3 +994,121 @@ time than the second cut's run. The correlation moves by up to 0.01 between runs
 only in the time step, so 0.01 is its resolution in this bench. A shorter calibration phase
 before the bursts (12 ns instead of 30 ns) moved the first burst's carrier by 0.25 % and the
 correlation from -0.985 to -0.954, so the tx bench keeps its 30 ns.
+
+The following table gives every figure of the second cut's benches and of the present ones at tt
+and slow_cold, with the resolution each figure has in the bench. Both columns come from
+`signoff sim` on this machine, the old on commit 8a75df5 and the new on the sources of 676ed58;
+cal and core.toml's bench simulate the same time steps as before, so their figures are
+identical. The tx figures differ by the time step and by the reference current now drawn from
+the sensed supply, which adds 0.32 to 0.36 pJ to the energy and 9.5 to 10 uA to the current
+between bursts. The resolution of a tx figure is its spread over the runs of the step table
+above at slow_cold; for the carrier it is the distance from the 5 ps run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt old
+     - tt new
+     - slow_cold old
+     - slow_cold new
+     - resolution
+   * - cal f_min_ghz, f_max_ghz
+     - 3.189, 5.090
+     - 3.189, 5.090
+     - 2.751, 4.326
+     - 2.751, 4.326
+     - identical run
+   * - cal step_max_pct, code
+     - 2.357, 11
+     - 2.357, 11
+     - 2.274, 22
+     - 2.274, 22
+     - identical run
+   * - cal model_centre_ghz, model_bw10_ghz
+     - 3.9913, 0.8526
+     - 3.9913, 0.8526
+     - 3.9449, 0.8021
+     - 3.9449, 0.8021
+     - identical run
+   * - cal model_low_ghz, model_high_ghz
+     - 3.565, 4.4176
+     - 3.565, 4.4176
+     - 3.5439, 4.346
+     - 3.5439, 4.346
+     - identical run
+   * - cal model_error_pct
+     - 0.09316
+     - 0.09316
+     - 0.3101
+     - 0.3101
+     - identical run; 0.007 with a 2.5 ps step
+   * - core f_max_ghz (core.toml)
+     - 5.099
+     - 5.099
+     - 
+     - 
+     - identical run
+   * - tx carrier_ghz
+     - 4.0272
+     - 4.0434
+     - 3.9607
+     - 4.0051
+     - old 1.5 %, new 0.3 %
+   * - tx settle_ns
+     - 0.5096
+     - 0.5086
+     - 0.6296
+     - 0.6290
+     - 0.004
+   * - tx peak_mv
+     - 162.0
+     - 162.1
+     - 125.2
+     - 126.2
+     - 2.5
+   * - tx corr
+     - -0.9924
+     - -0.9949
+     - -0.9647
+     - -0.9849
+     - 0.01 (old 0.02)
+   * - tx energy_pj, energy100_pj
+     - 78.33, 71.34
+     - 78.71, 71.58
+     - 72.09
+     - 72.41
+     - 0.3, and the reference current
+   * - tx errors, crossings
+     - 0, 13
+     - 0, 13
+     - 0, 14
+     - 0, 14
+     - exact
+   * - tx window_ns
+     - 2.074
+     - 2.077
+     - 2.261
+     - 2.263
+     - 0.003
+   * - tx idle_ua
+     - 302.0
+     - 312.2
+     - 472.5
+     - 495.7
+     - 20, and the reference current
+   * - tx carrier_shift_pct
+     - no 14 crossings
+     - -0.055
+     - 0.297
+     - 0.252
+     - 0.14
+   * - tx tx_bw10_ghz
+     - not printed
+     - 0.916
+     - not printed
+     - 1.083
+     - 0.04
+
+Every tx figure but the carrier moves by less than its resolution. The carrier moves by 0.4 %
+at tt and 1.1 % at slow_cold, inside the old bench's 1.5 % and towards the 5 ps run.

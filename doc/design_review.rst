@@ -203,3 +203,70 @@ reading. The table gives each finding with its fix and the test or run that cove
      - Logic bench cases en_low_at_reset, en_low_30ns_between_clk_edges and the cal monitor
        (cal high at once when en or rst_n falls, cal falls only at the end of a whole search),
        passing.
+
+4 Third round
+=============
+
+The second cut was read once more and run outside its four corners and under mismatch. Findings
+M7 to M13 come from those runs, R16 to R20 from the reading, and V1 to V5 from the reading of the
+revised plan. The table gives the findings whose fix has landed in the benches, the
+configurations or the records. The circuit findings (M8, M9, M12, R16 to R18, R20 and V1 to V4)
+have no row yet, and M7 has its corner but not its circuit fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 26 37
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M7
+     - The fast process was taken only cold, while a current-starved ring runs fastest hot: at
+       ff, 1.9 V, 70 C the extracted core reads f(0) = 3.90 GHz, and range_low fails there.
+     - high
+     - fast_hot (ff, 1.9 V, 70 C, low R and C, 10.5 uA) is a locked corner of both
+       configurations; the ring and DAC are still to be changed.
+     - cal and core.toml at five corners in CI: range_low at fast_hot reads 3.901 GHz and stands
+       in signoff/pending; the cal bench there also finds that div does not divide by 32 at
+       code 1 (model_agreement pending).
+   * - M10
+     - The model's -10 dB band was 8 to 29 % narrower than the mean spectrum of the transistor
+       bursts, and nothing printed the transistors' band.
+     - medium
+     - The tx bench prints tx_bw10_ghz, the band of the mean spectrum of its own 50 Mpulse/s
+       bursts (scripts/spectrum.py, burst_band), unjudged.
+     - tests/test_spectrum.py (known Gaussian band on a simulator's uneven time grid, a factor
+       of 2 in pulse length, empty, garbled and stalled waveforms, a span outside the record);
+       the datasheet gives both bands at five corners (section 6).
+   * - M11
+     - CI cost about 280 CPU minutes, 350 with five corners, against the 200 that 120 minutes
+       on 2 cores allow.
+     - medium
+     - Sweeps stop after the last crossing they use; the tx burst run's time step is capped at
+       10 ps with trtol=15; every bench and .ci/run print their CPU time.
+     - .ci/run's CPU line, recorded in the README with a run on 2 cores (taskset).
+   * - M13
+     - A valid run failed the tx bench with "time does not increase", because wrdata printed 7
+       digits and the run stepped under 0.1 ps at 217 ns.
+     - medium
+     - Every bench that writes a waveform prints 16 digits (numdgt=15); the reader keeps its
+       check.
+     - tests/test_measure.py: a 1 fs edge at 217 ns written with each bench's digits is read,
+       and the same record with 7 digits still fails the reader.
+   * - R19
+     - The benches fed ibias outside the sensed supply, so the energy and disabled figures
+       missed the host's reference current.
+     - medium
+     - The tx and idle benches draw ibias from the sensed supply. The pin still sinks the
+       current while en is low (a circuit fix).
+     - tx energy_pj and idle current_ua: the disabled current reads 9.5 to 16.2 uA (stretch,
+       missed), the energy at typical 78.7 pJ.
+   * - V5
+     - The plan's own bench ceilings (cal 6, tx 8 minutes a corner) could not fit 200 CPU
+       minutes with five corners and the faults that rerun cal and tx.
+     - medium
+     - Ceilings of cal 8, tx 6 and core.toml's bench 4 CPU minutes a corner, each on one thread.
+     - Each bench's cpu_min figure (core.toml's bench prints its ngspice CPU time); the benches
+       still over their ceiling stand in signoff/pending under bench_time.

@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from scripts import spectrum
 from scripts.waveform import read_wrdata
 
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 SYMBOL_NS = 20.0
 
 

@@ -1,9 +1,9 @@
 # BLEP
 
 BLEP is an impulse-radio UWB transmitter macro on SKY130 for a subcutaneous neural-recording
-implant. Each symbol opens a 2.2 ns window in which a gated two-stage differential ring runs near
-4.0 GHz and a BPSK driver pushes the carrier, with the data's sign, into an LC shaping network and
-a 50 ohm antenna. A 5-bit current DAC sets the ring's frequency, and a successive-approximation
+implant. Each symbol opens a window of about 2.1 ns in which a gated two-stage differential ring
+runs near 4.0 GHz and a BPSK driver pushes the carrier, with the data's sign, into an LC shaping
+network and a 50 ohm antenna. A 5-bit current DAC sets the ring's frequency, and a successive-approximation
 search (blep_cal) calibrates that code against the implant's 16 MHz reference by counting the ring
 divided by 32.
 
@@ -31,47 +31,42 @@ the calibration sequence and timing, the pins, the crossings and mismatch result
 and application notes. The core (ring, DAC, starving mirror and its decoupling) is drawn
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
-of every row of the specification from `signoff run` of both configurations in `bash .ci/run` on
-a fresh clone of commit 2e37446 (2026-12-21, this machine).
+of every row of the specification at the five locked corners from `signoff run` of both
+configurations in `bash .ci/run` on a fresh clone of commit 676ed58 (2026-12-21, this machine).
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | state | bench, source |
-|---|---|---|---|---|---|---|---|
-| function_tt, function (tx.errors) | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
-| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.027 | 3.902 | 3.961 | 4.056 | met | tx, extracted core |
-| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.189 | 2.986 | 2.751 | 3.445 | met | cal, extracted core |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | met | cal, extracted core |
-| step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.36 | 2.27 | 2.32 | met | cal, extracted core |
-| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.092 | 4.485 | 4.333 | 5.684 | met | core, extracted |
-| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst) | | | | met | dac, schematic |
-| startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.626 | 0.630 | 0.408 | met | tx, extracted core |
-| peak (tx.peak_mv) | at least 100 mV | 162.0 | 107.8 | 125.2 | 213.1 | met | tx, extracted core |
-| correlation (tx.corr) | -1.0 to -0.9 | -0.992 | -0.939 | -0.965 | -0.992 | met | tx, extracted core |
-| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.991 | 3.926 | 3.945 | 4.030 | met | cal, model |
-| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.853 | 0.858 | 0.802 | 0.803 | met | cal, model |
-| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.565 | 3.498 | 3.544 | 3.628 | met | cal, model |
-| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.418 | 4.355 | 4.346 | 4.431 | met | cal, model |
-| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.18 | 0.31 | 0.17 | met | cal, model and extracted core |
-| energy (tx.energy_pj) | at most 80 pJ | 78.3 | | | | met | tx, extracted core |
-| energy_100 (tx.energy100_pj), stretch | at most 80 pJ | 71.3 | | | | met | tx, extracted core |
-| disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 0.46 | 0.038 | 0.038 | 5.66 | missed at fast_cold | idle, extracted core |
-| logic_bench (logic.failures) | 0 | 0 of 264 checks | | | | met | logic, model, Icarus |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | | | | met | logic, Icarus |
-| setup_slow, hold_slow (flow) | at least 0 ns | 0.361, 0.536 | | | | met | flow, routed blep_cal |
-| setup_fast, hold_fast (flow) | at least 0 ns | 2.713, 0.196 | | | | met | flow, routed blep_cal |
-| routing (flow.route_violations) | 0 | 0 | | | | met | flow, routed blep_cal |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, function (tx.errors) | 0 | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
+| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.043 | 3.947 | 4.005 | 4.055 | 4.080 | met | tx, extracted core |
+| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.189 | 2.986 | 2.751 | 3.445 | 3.901 | missed at fast_hot, pending | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | 5.799 | met | cal, extracted core |
+| step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.36 | 2.27 | 2.32 | 2.36 | met | cal, extracted core |
+| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.099 | 4.485 | 4.333 | 5.684 | 5.805 | met | core, extracted |
+| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst) | | | | | met | dac, schematic |
+| startup (tx.settle_ns) | at most 1.0 ns | 0.509 | 0.622 | 0.629 | 0.404 | 0.434 | met | tx, extracted core |
+| peak (tx.peak_mv) | at least 100 mV | 162.1 | 110.5 | 126.2 | 213.5 | 185.3 | met | tx, extracted core |
+| correlation (tx.corr) | -1.0 to -0.9 | -0.995 | -0.988 | -0.985 | -0.998 | -0.999 | met | tx, extracted core |
+| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.991 | 3.926 | 3.945 | 4.030 | 4.066 | met | cal, model |
+| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.853 | 0.858 | 0.802 | 0.803 | 0.837 | met | cal, model |
+| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.565 | 3.498 | 3.544 | 3.628 | 3.647 | met | cal, model |
+| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.418 | 4.355 | 4.346 | 4.431 | 4.484 | met | cal, model |
+| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.18 | 0.31 | 0.17 | not measured | missed at fast_hot, pending | cal, model and extracted core |
+| energy (tx.energy_pj) | at most 80 pJ, typical | 78.7 | 66.8 | 72.4 | 90.7 | 84.8 | met | tx, extracted core |
+| energy_100 (tx.energy100_pj), stretch | at most 80 pJ, typical | 71.6 | | | | | met | tx, extracted core |
+| disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 10.5 | 9.54 | 9.54 | 16.2 | 16.2 | missed | idle, extracted core |
+| logic_bench (logic.failures) | 0 | 0 of 264 checks | | | | | met | logic, model, Icarus |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | | | | | met | logic, Icarus |
+| setup_slow, hold_slow (flow) | at least 0 ns | 0.361, 0.536 | | | | | met | flow, routed blep_cal |
+| setup_fast, hold_fast (flow) | at least 0 ns | 2.713, 0.196 | | | | | met | flow, routed blep_cal |
+| routing (flow.route_violations) | 0 | 0 | | | | | met | flow, routed blep_cal |
 
-`bash .ci/run` on a fresh clone of 2e37446 with an empty HOME exited 0 in 4812 s (80 minutes)
-on this 8-core machine, over the 30 minutes aimed at (signoff/pending, bench_time): the spec
-group took 26 minutes and the four faults 42. signoff/blep.toml ended SIGNOFF OPEN, with all 23
-spec items passing and the faults shaper_cap_doubled, dac_bit_half and sar_fault caught. The
-fourth fault, window_fault, is not caught: the doubled timing capacitor lengthens the window by
-only about 0.7 ns and the model's bandwidth stays at 0.58 to 0.62 GHz, above the 0.5 GHz row
-(design notes section 9); it stands in signoff/pending as a listed miss. signoff/core.toml ended
-SIGNOFF PASS (DRC, LVS, range_high and its layout fault). `signoff run signoff/core.toml
---release` on commit a7a58cc, whose core files are those of 2e37446, ended SIGNOFF PASS.
-`signoff run signoff/blep.toml --release` on commit ff01ad3 (the sources of 2e37446) ended
-SIGNOFF FAIL: spec passed 23 of 23, and faults failed on window_fault, which a release run may
-not leave open. Later commits change only the records.
+The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.916,
+1.007, 1.083, 0.860 and 0.938 GHz at the five corners, against the model's 0.802 to 0.858 GHz
+(datasheet section 6). The energy and the disabled current count the host's 10 uA reference
+current, which the benches now draw from the supply they measure. While en is low the macro
+still sinks it, so the disabled current misses its stretch goal at every corner.
+
+CI_RECORD
 
 ## 2 Set-up
 
