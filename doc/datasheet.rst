@@ -819,9 +819,10 @@ following items are not met, or not built.
        the window and the rest is gate delay, and the model's bandwidth stays at 0.615 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
    * - Bench time
-     - cal takes about 9 CPU minutes a corner, tx 5 to 7 and core.toml's bench 4 to 5, against
-       the 8, 6 and 4 minutes of the architecture's budget (README section 1 gives the CI's
-       own time).
+     - CI takes 43 minutes on 8 cores and 88 minutes on 2 cores against the 30 aimed at. In the
+       8-core run cal took 3.7 to 5.7 CPU minutes a corner, tx 2.5 to 3.6 and core.toml's bench
+       2.8 to 3.4, within 8, 6 and 4; in runs where more simulations shared the machine cal took
+       up to 14 and tx up to 7.7 (README section 1).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

@@ -911,7 +911,7 @@ routed block has 657 cells (6521 um2) and setup slack of 0.361 ns at the slow co
 The locked corners gained fast_hot (ff, 1.9 V, 70 C, low R and C, 10.5 uA), and CI must stay
 within 200 CPU minutes on the machines' 2-core set size. The second cut's benches were first
 timed at tt, slow_cold and fast_hot with `signoff sim` on this machine, seven runs side by side:
-cal took 11.0 to 12.1 CPU minutes a corner (sweep 7.0 to 7.9, 10-period run 3.8), tx 5.8 to
+cal took 11.0 to 12.0 CPU minutes a corner (sweep 7.0 to 7.9, 10-period run 3.8), tx 5.8 to
 7.7 and core.toml's bench 5.5 at tt. The changes below cut that without moving a figure, except
 where the time step of the tx bench is noted.
 
@@ -1112,3 +1112,20 @@ above at slow_cold; for the carrier it is the distance from the 5 ps run.
 
 Every tx figure but the carrier moves by less than its resolution. The carrier moves by 0.4 %
 at tt and 1.1 % at slow_cold, inside the old bench's 1.5 % and towards the 5 ps run.
+
+CI was run on fresh clones on this machine three times. Commit 676ed58 ran once on two cores
+(`taskset -c 0,1`, 5288 s and 158 CPU minutes) and once on six (`taskset -c 2-7`, 4527 s and
+210 CPU minutes), side by side for most of the 6-core run's spec group. Commit 91e44af, with the
+same benches and .ci/run running `signoff run` on at most four cores, ran on all eight in 2554 s
+and 102 CPU minutes. A bench's CPU time depends on what runs beside it: cal took 3.7 to 5.7 CPU
+minutes a corner in the 8-core run, 5.5 to 8.5 with two simulations on two cores, and 9.4 to
+14.0 with up to eight side by side, and tx 2.5 to 3.6, 3.6 to 5.0 and 5.6 to 7.7. The faults of
+a configuration run their corners one after another, so the window fault's five cal runs (25 to
+37 minutes) set the length of the fault phase on any number of cores.
+
+Three changes would shorten CI further and were not made, because each changes a figure. Three
+div periods instead of ten would take about 2.5 CPU minutes off each cal run and move the
+agreement figure as described above. A calibration phase of 12 ns instead of 30 ns before the
+tx bursts would take about a third off the burst run and move the first burst's carrier and the
+correlation. A 20 ps cap on the burst run's time step with trtol=15 would take about 30 % off
+that run and read the carrier 1.5 % low.

@@ -41,7 +41,7 @@ configurations in `bash .ci/run` on a fresh clone of commit 676ed58 (2026-12-21,
 | range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.189 | 2.986 | 2.751 | 3.445 | 3.901 | missed at fast_hot, pending | cal, extracted core |
 | range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | 5.799 | met | cal, extracted core |
 | step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.36 | 2.27 | 2.32 | 2.36 | met | cal, extracted core |
-| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.099 | 4.485 | 4.333 | 5.684 | 5.805 | met | core, extracted |
+| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.099 | 4.492 | 4.340 | 5.693 | 5.805 | met | core, extracted |
 | dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst) | | | | | met | dac, schematic |
 | startup (tx.settle_ns) | at most 1.0 ns | 0.509 | 0.622 | 0.629 | 0.404 | 0.434 | met | tx, extracted core |
 | peak (tx.peak_mv) | at least 100 mV | 162.1 | 110.5 | 126.2 | 213.5 | 185.3 | met | tx, extracted core |
@@ -64,9 +64,37 @@ The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudge
 1.007, 1.083, 0.860 and 0.938 GHz at the five corners, against the model's 0.802 to 0.858 GHz
 (datasheet section 6). The energy and the disabled current count the host's 10 uA reference
 current, which the benches now draw from the supply they measure. While en is low the macro
-still sinks it, so the disabled current misses its stretch goal at every corner.
+still sinks it, so the disabled current misses its stretch goal at every corner. Two rows are
+met by less than 2 %: range_high at slow_cold (4.326 GHz, 0.6 %) and energy at typical
+(78.7 pJ, 1.6 %).
 
-CI_RECORD
+The following table gives the CI runs, each `bash .ci/run` on a fresh clone with a copy of
+shared beside it and an empty HOME, on this 8-core machine. The runs of 676ed58 had the same
+benches and figures as 91e44af, whose .ci/run counts its CPU time in its own shell and runs
+`signoff run` on at most four cores. The wall and CPU times are those of /usr/bin/time around
+.ci/run, children included, and the 91e44af run printed the same CPU time itself. CI aims at
+30 minutes.
+
+| run | commit | cores | wall | CPU | blep.toml | core.toml |
+|---|---|---|---|---|---|---|
+| `bash .ci/run` (four simulations side by side) | 91e44af | 8 | 2554 s (43 min) | 102 min | SIGNOFF OPEN | SIGNOFF PASS |
+| `taskset -c 0,1 bash .ci/run` | 676ed58 | 2 | 5288 s (88 min) | 158 min | SIGNOFF OPEN | SIGNOFF PASS |
+| `taskset -c 2-7 bash .ci/run` | 676ed58 | 6 | 4527 s (75 min) | 210 min | SIGNOFF OPEN | SIGNOFF PASS |
+
+blep.toml passed 21 of 23 spec items (range_low and model_agreement fail at fast_hot and stand
+in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The 6-core run shared the
+machine with the 2-core run for most of its spec group, so up to eight simulations ran side by
+side. A bench's CPU time depends on what runs beside it, by a factor of up to 3 on this machine.
+The following table gives the CPU minutes a corner that the benches printed.
+
+| bench | 8-core run | 2-core run, faults | 2-core run, spec | 6-core run, spec | ceiling |
+|---|---|---|---|---|---|
+| cal | 3.7 to 5.7 | 5.5 to 8.5 | 7.3 to 10.0 | 9.4 to 14.0 | 8 |
+| tx | 2.5 to 3.6 | 3.6 to 5.0 | 4.8 to 6.7 | 5.6 to 7.7 | 6 |
+| core (core.toml) | 2.8 to 3.4 | | 2.7 to 3.5 | 4.5 to 5.5 | 4 |
+
+The two runs of 676ed58 printed `ci: cpu 0.0 min`, because that .ci/run called times in a pipe,
+which runs it in a child shell.
 
 ## 2 Set-up
 
