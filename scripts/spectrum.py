@@ -128,7 +128,11 @@ def burst_band(t, v, first, period, count, step=5e-12):
         raise SpectrumError(f"symbols from {first * 1e9:g} to {last * 1e9:g} ns lie outside the "
                             f"waveform, {t[0] * 1e9:g} to {t[-1] * 1e9:g} ns")
     grid = first + step * np.arange(int(round(count * period / step)))
-    freq, power = psd(np.interp(grid, t, v), step, period)
+    return figures(*psd(np.interp(grid, t, v), step, period))
+
+
+def figures(freq, power):
+    """Centre, width and edges in GHz of the -10 dB band of a spectrum."""
     low, high = band(freq, power)
     return {"centre_ghz": (low + high) / 2e9, "bw10_ghz": (high - low) / 1e9,
             "low_ghz": low / 1e9, "high_ghz": high / 1e9}
@@ -136,10 +140,7 @@ def burst_band(t, v, first, period, count, step=5e-12):
 
 def measure(path, period_ns):
     _, v, step = read_record(path)
-    freq, power = psd(v, step, period_ns * 1e-9)
-    low, high = band(freq, power)
-    return {"centre_ghz": (low + high) / 2e9, "bw10_ghz": (high - low) / 1e9,
-            "low_ghz": low / 1e9, "high_ghz": high / 1e9}
+    return figures(*psd(v, step, period_ns * 1e-9))
 
 
 def main(argv=None):
@@ -150,12 +151,12 @@ def main(argv=None):
     if not args.period_ns > 0:
         parser.error("--period-ns must be positive")
     try:
-        figures = measure(args.record, args.period_ns)
+        result = measure(args.record, args.period_ns)
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
     for name in ("centre_ghz", "bw10_ghz", "low_ghz", "high_ghz"):
-        print(f"{name} = {figures[name]:.5g}")
+        print(f"{name} = {result[name]:.5g}")
     return 0
 
 
