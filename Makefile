@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := ring dac window glue driver shaper prescaler
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch records clean
+.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch core-sweeps records clean
 
 all: netlist rtl layout
 
@@ -121,6 +121,13 @@ build/crossings/%.log: netlist
 # mismatch samples each
 mismatch: netlist rtl
 	signoff sim sweeps/mismatch.toml tx --corner tt,fast_hot --samples 10 --out build/signoff/mismatch
+
+# the drawn core's code sweep at the crossings ff, 1.7 V, 70 C, ss, 1.9 V, 0 C
+# and ff, 1.9 V, 0 C with high R and C, and with 10 fixed-seed mismatch samples
+# at slow_cold and fast_hot
+core-sweeps: layout
+	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold --samples 0 --out build/signoff/core_crossings -j 3
+	signoff sim sweeps/core_sweeps.toml core --corner slow_cold,fast_hot --samples 10 --out build/signoff/core_mismatch -j 6
 
 # the model's 1024-pulse record, spectrum and calibration at each corner, from
 # the parameters that the cal bench of a sign-off run wrote

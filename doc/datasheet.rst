@@ -7,17 +7,18 @@ BLEP calibrated impulse-radio UWB transmitter macro
 
 BLEP is a duty-cycled impulse-radio UWB transmitter macro on SKY130 for a subcutaneous
 neural-recording implant. Each symbol opens a window of about 2.1 ns (1.93 to 2.26 ns over the
-five corners) in which a gated two-stage differential ring runs near 4.0 GHz, and a BPSK driver pushes the carrier with the data's sign
-into an LC shaping network and a 50 ohm antenna. A 5-bit current DAC on a fixed base current sets
-the ring's frequency through the mirror that starves it. The calibration logic blep_cal sets the
-DAC code at power-up and on request by a successive-approximation search that counts the ring,
-divided by 32, over 4 us of the implant's 16 MHz reference.
+five corners) in which a gated two-stage differential ring runs near 4.0 GHz, and a BPSK driver
+pushes the carrier with the data's sign into an LC shaping network and a 50 ohm antenna. A 5-bit
+current DAC on a fixed base current sets the ring's frequency through the mirror that starves it.
+The calibration logic blep_cal sets the DAC code at power-up and on request by a
+successive-approximation search that counts the ring, divided by 32, over 4 us of the implant's 16
+MHz reference.
 
 The ring's reset transistors hold each stage at a known, fully unbalanced state while the ring
 is disabled, and every device that would oppose them is switched off, so the ring itself draws
 nothing in the hold and every burst starts with the same carrier phase. The keep-alive on the
-starved rail, the bias network and the driver's restorers still draw 312 uA between bursts at
-typical and 466 to 496 uA at the other corners (tx bench, extracted core). The keep-alive holds
+starved rail, the bias network and the driver's restorers still draw 323 uA between bursts at
+typical and 450 to 687 uA at the other corners (tx bench, extracted core). The keep-alive holds
 the rail near its running voltage, and the first half period of a burst still runs 2.7 to 6.6 %
 long (block bench ring_burst.sp, schematic core at code 16).
 
@@ -261,15 +262,16 @@ cal falls at 39.8 us.
 5 Electrical characteristics
 ============================
 
-The following table gives the figures of the transmitter at the five corners after
-calibration. Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone
-of commit 676ed58 (2026-12-21, this machine). The last column names the bench and the netlist:
-"extracted core" means the drawn core's extracted netlist (capacitance only) with the other
-blocks on their schematics. Energy is judged at typical only, and the other corners are given
-for information. The energy and the currents count the host's reference current, which the
-benches draw from the supply they measure. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm
-of series loss at every corner. A carrier shift is given only where a burst holds the 14
-crossings it needs.
+The following table gives the figures of the transmitter at the five corners after calibration.
+The cal and tx figures come from `signoff sim signoff/blep.toml` of the cal and tx benches at the
+five corners on the tree of commit CIHASH, the idle figures from `signoff run` in `bash .ci/run`
+on a fresh clone of that commit (2026-12-22, this machine). The last column names the bench and
+the netlist: "extracted core" means the drawn core's extracted netlist (capacitance only) with the
+other blocks on their schematics. Energy is judged at typical only, and the other corners are
+given for information. The energy and the currents count the host's reference current, which the
+benches draw from the supply they measure. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm of
+series loss at every corner. A carrier shift is given only where a burst holds the 14 crossings it
+needs.
 
 .. list-table::
    :header-rows: 1
@@ -285,79 +287,79 @@ crossings it needs.
      - Bench, netlist
    * - Carrier after calibration, GHz
      - 3.8 to 4.2
-     - 4.043
-     - 3.947
-     - 4.005
-     - 4.055
-     - 4.080
+     - 4.070
+     - 3.962
+     - 3.996
+     - 4.025
+     - 4.097
      - tx, extracted core
    * - Picked code
      - 
-     - 11
-     - 17
-     - 22
-     - 7
-     - 1
+     - 13
+     - 19
+     - 21
+     - 9
+     - 5
      - tx and cal, extracted core
    * - Lowest code frequency f(0), GHz
      - at most 3.7
-     - 3.189
-     - 2.986
-     - 2.751
-     - 3.445
-     - 3.901
+     - 3.077
+     - 2.858
+     - 2.721
+     - 3.292
+     - 3.613
      - cal, extracted core
    * - Highest code frequency f(31), GHz
      - at least 4.3
-     - 5.090
-     - 4.479
-     - 4.326
-     - 5.686
-     - 5.799
+     - 5.094
+     - 4.447
+     - 4.382
+     - 5.625
+     - 5.620
      - cal, extracted core
    * - Largest code step
      - at most 2.5 %
-     - 2.36 %
-     - 2.36 %
-     - 2.27 %
      - 2.32 %
-     - 2.36 %
+     - 2.38 %
+     - 2.28 %
+     - 2.28 %
+     - 2.23 %
      - cal, extracted core
    * - Start-up to 90 % of amplitude, ns
      - at most 1.0
      - 0.509
      - 0.622
      - 0.629
-     - 0.404
-     - 0.434
+     - 0.406
+     - 0.436
      - tx, extracted core
    * - Peak into 50 ohm, mV
      - at least 100
-     - 162.1
-     - 110.5
-     - 126.2
-     - 213.5
-     - 185.3
+     - 161.5
+     - 111.9
+     - 126.8
+     - 212.7
+     - 185.9
      - tx, extracted core
    * - Correlation of '1' and '0' pulses
      - -1.0 to -0.9
-     - -0.995
-     - -0.988
-     - -0.985
-     - -0.998
-     - -0.999
+     - -0.9990
+     - -0.9973
+     - -0.9968
+     - -0.9998
+     - -0.9996
      - tx, extracted core
    * - Energy per pulse at 50 Mpulse/s, pJ
      - at most 80 (tt)
-     - 78.7
-     - 66.8
+     - 79.6
+     - 67.9
      - 72.4
-     - 90.7
-     - 84.8
+     - 91.8
+     - 88.2
      - tx, extracted core
    * - Energy per pulse at 100 Mpulse/s, pJ (stretch)
      - at most 80 (tt)
-     - 71.6
+     - 72.2
      - 
      - 
      - 
@@ -365,15 +367,15 @@ crossings it needs.
      - tx, extracted core
    * - Burst window, ns
      - 
-     - 2.077
-     - 2.155
-     - 2.263
-     - 1.983
+     - 2.078
+     - 2.156
+     - 2.264
+     - 1.984
      - 1.930
      - tx, extracted core
    * - Ring crossings in the shortest burst
      - 
-     - 13
+     - 14
      - 13
      - 14
      - 14
@@ -381,19 +383,19 @@ crossings it needs.
      - tx, extracted core
    * - Carrier shift, six cycles one half period earlier
      - 
-     - -0.05 %
+     - 0.09 %
      - 
-     - 0.25 %
-     - -0.65 %
+     - 0.26 %
+     - -0.61 %
      - 
      - tx, extracted core
    * - Supply current between bursts, uA
      - 
-     - 312
-     - 466
-     - 496
-     - 480
-     - 491
+     - 323
+     - 461
+     - 450
+     - 497
+     - 687
      - tx, extracted core
    * - Disabled current at 70 C, uA (stretch)
      - at most 1
@@ -405,23 +407,23 @@ crossings it needs.
      - idle, extracted core
    * - Continuous frequency at the pick, 10 div periods, GHz
      - 
-     - 3.994
-     - 3.988
-     - 3.992
-     - 3.982
+     - 4.026
+     - 3.996
+     - 3.979
+     - 3.967
      - not measured
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
-     - 0.09 %
+     - 0.08 %
      - 0.18 %
-     - 0.31 %
-     - 0.17 %
+     - 0.25 %
+     - 0.16 %
      - not measured
      - cal, model and extracted core
    * - Driver tail current, mA
      - 
-     - 6.80
+     - 6.79
      - 5.68
      - 5.94
      - 7.38
@@ -436,9 +438,11 @@ crossings it needs.
      - 3.12
      - cal, schematic
 
-The frequency against code at the five corners (cal bench, extracted core) is shown below. At
-fast_hot the whole table lies above 3.7 GHz, so range_low is missed there (section 10). The other
-corners cover 3.7 to 4.3 GHz, and slow_cold reaches 4.3 GHz with 0.6 % to spare.
+The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
+corner covers 3.7 to 4.3 GHz: f(0) is at most 3.613 GHz (fast_hot, 2.4 % to spare) and f(31) at
+least 4.382 GHz (slow_cold, 1.9 % to spare). The DAC's PMOS diode is degenerated by a poly
+resistor, so the table bends upwards and its temperature and corner spread is smaller than the
+second cut's (section 9).
 
 .. image:: frequency_code.png
    :width: 560
@@ -452,12 +456,12 @@ with its time constant of 0.24 ns after the window closes.
    :width: 560
 
 The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic, typical), with its
-smallest step at 0.891 LSB. The disabled current, taken at 70 C with each corner's process and
+smallest step at 0.870 LSB. The disabled current, taken at 70 C with each corner's process and
 supply, now counts the host's reference current, which the reference diode's switch still sinks
 while en is low, so it reads 9.5 to 16.2 uA against the stretch goal of 1 uA. The energy per pulse
-at fast_cold (90.7 pJ) and fast_hot (84.8 pJ) is above 80 pJ, which the specification judges at
-typical only. The calibration logic has no unknown output after reset, in RTL and on the
-synthesised netlist (section 8).
+at typical is 79.6 pJ, 0.5 % under the 80 pJ row. At fast_cold (91.8 pJ) and fast_hot (88.2 pJ) it
+is above 80 pJ, which the specification judges at typical only. The calibration logic has no
+unknown output after reset, in RTL and on the synthesised netlist (section 8).
 
 6 Spectrum
 ==========
@@ -475,7 +479,7 @@ within 10 dB of it.
 The following table gives the 64-pulse figures of the model (cal bench, model with parameters
 from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
 the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
-`signoff run` in `bash .ci/run` on commit 676ed58.
+`signoff sim` of the cal and tx benches on the tree of commit CIHASH.
 
 .. list-table::
    :header-rows: 1
@@ -489,57 +493,57 @@ the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudge
      - fast_hot
    * - Model's picked code
      - 
-     - 11
-     - 17
-     - 22
-     - 7
-     - 1
+     - 13
+     - 19
+     - 21
+     - 9
+     - 5
    * - Centre of the -10 dB band, GHz
      - 3.7 to 4.3
-     - 3.991
-     - 3.926
-     - 3.945
-     - 4.030
-     - 4.066
+     - 4.014
+     - 3.939
+     - 3.941
+     - 4.006
+     - 4.085
    * - -10 dB bandwidth, GHz
      - at least 0.5
-     - 0.853
      - 0.858
-     - 0.802
-     - 0.803
-     - 0.837
+     - 0.855
+     - 0.801
+     - 0.799
+     - 0.839
    * - Lower -10 dB edge, GHz
      - at least 3.1
-     - 3.565
-     - 3.498
-     - 3.544
-     - 3.628
-     - 3.647
+     - 3.586
+     - 3.511
+     - 3.541
+     - 3.607
+     - 3.665
    * - Upper -10 dB edge, GHz
      - at most 10.6
-     - 4.418
-     - 4.355
-     - 4.346
-     - 4.431
-     - 4.484
+     - 4.443
+     - 4.366
+     - 4.342
+     - 4.406
+     - 4.504
    * - Model's burst carrier, GHz
      - 
-     - 3.988
-     - 3.934
-     - 3.973
-     - 4.015
-     - 4.045
+     - 4.014
+     - 3.946
+     - 3.970
+     - 4.003
+     - 4.064
    * - -10 dB band of the tx bench's 8 bursts, GHz
      - 
-     - 0.916
-     - 1.007
-     - 1.083
+     - 0.918
+     - 0.996
+     - 1.103
      - 0.860
-     - 0.938
+     - 0.935
 
 The model picks the same code as the search on the transistor table at every corner. Its burst
-carrier lies 0.3 to 1.4 % below the transistors' (tx bench) at every corner. The transistor
-bursts' band is 7 to 35 % wider than the model's, because the driver's tails switch on with
+carrier lies 0.4 to 1.4 % below the transistors' (tx bench) at every corner. The transistor
+bursts' band is 7 to 38 % wider than the model's, because the driver's tails switch on with
 ring_en, before the ring's first crossing, and the step that enters the tank then is a
 precursor that the model does not carry. The 64-pulse spectrum at typical is shown below
 against the 3.1 to 10.6 GHz band.
@@ -599,13 +603,52 @@ the others only in its sign, so the mean periodogram does not depend on the reco
 7 Crossings and mismatch
 ========================
 
-The runs of this section were made before fast_hot became a sign-off corner and before the tx
-bench's burst run took its 10 ps time step. `make crossings` and `make mismatch` now include
-fast_hot, and neither was run again. The crossings of the specification's ranges were run once
-on each block's shortest bench, outside CI (`make crossings`, schematic, commit 570fc9b):
-slow_cold, ff_1v7_hot (ff, 1.7 V,
-70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and C) and ff_1v9_cold (ff, 1.9 V, 0 C,
-high R and C). The following table gives the main figures of each block there.
+The drawn core of this cut was run outside CI at three crossings and with 10 fixed-seed mismatch
+samples at each end of its range (`make core-sweeps`, extracted core, on the tree of commit
+CIHASH). The following table gives its code range there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - f(0), GHz
+     - f(31), GHz
+     - Largest step
+   * - ff_1v7_hot (ff, 1.7 V, 70 C, high R and C, 9.5 uA)
+     - 3.381
+     - 5.457
+     - 2.38 %
+   * - ss_1v9_cold (ss, 1.9 V, 0 C, low R and C, 10.5 uA)
+     - 2.890
+     - 4.672
+     - 2.17 %
+   * - ff_1v9_cold (ff, 1.9 V, 0 C, high R and C, 10.5 uA)
+     - 3.783
+     - 6.304
+     - 2.39 %
+   * - fast_hot, 10 mismatch samples
+     - 3.464 to 3.777
+     - 5.540 to 5.680
+     - 2.18 to 2.38 %
+   * - slow_cold, 10 mismatch samples
+     - 2.616 to 2.848
+     - 4.288 to 4.482
+     - 2.20 to 2.34 %
+
+At ff_1v9_cold the mirror's poly resistor at its high corner meets fast transistors, and f(0)
+lies 2.3 % above 3.7 GHz. Mismatch moves the whole table by 2.5 % (one standard deviation) at
+fast_hot and 1.1 % at slow_cold, so two fast_hot samples start above 3.7 GHz (by up to 2.1 %)
+and one slow_cold sample ends below 4.3 GHz (by 0.3 %). In every one of these runs the table
+still contains 4.0 GHz, so the search finds the carrier. The tx bench was not run at these
+crossings or samples with this cut.
+
+The runs that follow were made on the second cut, before fast_hot became a sign-off corner and
+before the tx bench's burst run took its 10 ps time step. `make crossings` and `make mismatch` now
+include fast_hot, and neither was run again. The crossings of the specification's ranges were run
+once on each block's shortest bench, outside CI (`make crossings`, schematic, commit 570fc9b):
+slow_cold, ff_1v7_hot (ff, 1.7 V, 70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and C)
+and ff_1v9_cold (ff, 1.9 V, 0 C, high R and C). The following table gives the main figures of each
+block there.
 
 .. list-table::
    :header-rows: 1
@@ -693,10 +736,11 @@ step at 0.891 LSB.
 ========
 
 The core (ring, DAC, starving mirror and its 40 pF of decoupling) is drawn by one Magic script,
-layout/core.tcl, and measures 273 x 148 um (40463 um2 as signoff reads it). The ring's eight
+layout/core.tcl, and measures 283 x 157 um (44601 um2 as signoff reads it). The ring's eight
 inverters stand in columns with each PMOS over its NMOS, the two stages mirrored about the
-axis of the differential pair, and the ring nodes run on metal3. The DAC's 69 units form a
-common-centroid array of 7 by 11 with a ring of dummies.
+axis of the differential pair, and the ring nodes run on metal3. The DAC's 85 units form a
+common-centroid array of 7 by 13 with a ring of dummies. The mirror's degeneration resistor is
+drawn by the kit's generator, with its guard ring, above the vdd rail over the PMOS diode.
 
 .. image:: core_layout.png
    :width: 600
@@ -723,12 +767,12 @@ drawn; the window, glue, driver, shaper and prescaler are simulated as schematic
 estimated wire loads, and the whole of blep_tx has no layout.
 
 blep_cal is taken through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh,
-flow/config.mk, flow/constraint.sdc). The SDC sets clk at 16 MHz and div as its own clock at 250 MHz, and
-bounds the three crossings (the count window into the div domain, the counter's clear, and the
-Gray-coded count back into the clk domain) to one div period. The routed design is timed in
-OpenROAD at the library's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, one
-corner a session, with parasitics extracted by OpenRCX and a 5 % derate. The following table
-gives the figures of the flow bench (`signoff run` in `bash .ci/run`, commit 676ed58).
+flow/config.mk, flow/constraint.sdc). The SDC sets clk at 16 MHz and div as its own clock at 250
+MHz, and bounds the three crossings (the count window into the div domain, the counter's clear,
+and the Gray-coded count back into the clk domain) to one div period. The routed design is timed
+in OpenROAD at the library's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, one
+corner a session, with parasitics extracted by OpenRCX and a 5 % derate. The following table gives
+the figures of the flow bench (`signoff run` in `bash .ci/run`, commit 676ed58).
 
 .. list-table::
    :header-rows: 1
@@ -767,9 +811,11 @@ output is unknown after reset.
 
 ibias
   The host sources 10 uA within 5 % into ibias. Every bias of the macro is mirrored from it, so
-  the carrier at a fixed code moves with ibias, and the calibration takes that spread out. A
-  poly resistor in its place would add about 15 % of spread at a fixed code, more than the code
-  range can absorb.
+  the carrier at a fixed code moves with ibias, and the calibration takes that spread out. The
+  ring's starving mirror carries a 192 ohm poly resistor, whose spread is paired with the
+  process in the sign-off corners. Where fast transistors meet high-resistance poly (ff, 1.9 V,
+  0 C, high R and C) the code range starts at 3.78 GHz, 2.3 % above 3.7 GHz, and the search
+  still finds 4.0 GHz (section 7).
 
 Decoupling
   blep_tx holds 100 pF of MIM decoupling on vdd. The benches feed vdd through 1 nH and 0.5 ohm,
@@ -792,8 +838,8 @@ Integrating blep_cal
 10 Unmet and open rows
 ======================
 
-Every binding row of the specification is met at tt, slow_hot, slow_cold and fast_cold. The
-following items are not met, or not built.
+Every binding row of the specification is met at the five corners. The following items are not
+met, not measured, or not built.
 
 .. list-table::
    :header-rows: 1
@@ -801,15 +847,18 @@ following items are not met, or not built.
 
    * - Item
      - State
-   * - Code range at fast_hot
-     - f(0) is 3.901 GHz against at most 3.7 GHz (range_low). The ring runs faster hot at a
-       fixed current, and the second cut's ring and DAC cannot cover 3.7 to 4.3 GHz at both
-       fast_hot and slow_cold.
    * - Model agreement at fast_hot
-     - The prescaler does not divide by 32 at the picked code 1 (3.99 GHz): in the cal bench's
-       10-period run div counts 21 to 35 ring cycles between its edges, so the continuous
-       frequency over 10 div periods is not measured. The model's own figures at fast_hot are
-       measured and met.
+     - The prescaler does not divide by 32 at the picked code 5 (4.02 GHz): in the cal bench's
+       10-period run div gives 18 edges where 21 are needed, so the continuous frequency over
+       10 div periods is not measured. The prescaler's block bench (prescaler_ring.sp,
+       schematic core) divides at the raised point there (6.46 GHz, 1.2 x f(31)) and fails at
+       code 0. The model's own figures at fast_hot are measured and met.
+   * - Code range at ff, 1.9 V, 0 C, high R and C
+     - A crossing, not a sign-off corner: the starving mirror's poly resistor at its high corner
+       with fast transistors puts f(0) at 3.783 GHz, 2.3 % above 3.7 GHz (extracted core,
+       section 7). The search still finds 4.0 GHz within one step.
+   * - Energy margin
+     - 79.6 pJ at typical, 0.5 % under the 80 pJ row.
    * - Disabled current at 70 C (stretch)
      - 9.5 to 16.2 uA against at most 1 uA, since the host's reference current flows on while en
        is low. A stretch row gates nothing.

@@ -827,6 +827,37 @@ Prescaler miscounts at the lowest codes at fast_hot
   ring itself and checks division only at code 31, so only the cal bench sees this.
   Fix: none yet. model_agreement is not measured at fast_hot and stands in signoff/pending.
 
+Shared reference diode resized
+  Cause: the DAC's unit current was first set by widening the 10 uA reference diode from 3.4 to
+  5.24 um. The window's delay and the driver's tails mirror the same diode, so the window grew
+  from 2.08 to 3.17 ns and the energy at typical to 103.8 pJ.
+  Fix: the diode stays 3.4/4 um and the units are drawn 1.24/4 um.
+
+Burst charge from wide starving sources
+  Cause: sources of 2 x 1600/0.4 um carry about 2.6 pF on their drains, which charge to vdd in the
+  hold and empty onto the starved rail when the switches close. Bursts ran 3.9 % above the
+  continuous frequency and the tx bench sent 4.25 GHz where its search had picked 3.99 GHz.
+  Fix: the second cut's sources are kept, and the range is taken from the diode's degeneration.
+
+Reference row taller than the switch row
+  Cause: a 5.24 um reference diode drawn in one finger moved the switch row down, and the en
+  line met the en_b route (LVS: en and en_b shorted).
+  Fix: the reference diode is drawn in fingers no taller than 3.4 um.
+
+Reset route across the kick capacitor
+  Cause: a wider dummy M60 pushed M54 to the right, and its metal4 route to n1 crossed the
+  plate of C11 (LVS: n1 and vr shorted).
+  Fix: M54 stands left of M60, and the enl line runs on to M60's comb.
+
+Pull-up out of tap range
+  Cause: a wider mirror left the DAC's pull-up 15.5 um from the nearest n-tap (DRC LU.3).
+  Fix: an n-tap between the mirror and the pull-up.
+
+Resistor head on the mirror's tap
+  Cause: with a narrow mirror, the metal2 drop from the resistor's upper head landed on the new
+  n-tap's strap instead of the mirror's comb, shorting the resistor from vdd to pdeg.
+  Fix: the resistor is placed over the centre of the mirror's comb.
+
 9 Model and calibration logic flow
 ==================================
 
@@ -889,14 +920,14 @@ target of the error budget. The ring's first crossing comes 0.36 to 0.58 ns afte
 as it leaves its fully unbalanced hold. The next three half periods are up to 7 % long
 (slow_hot) or 3 % short (fast_cold), and the eighth is within 1.5 % of the settled one.
 
-The planted doubling of the window's timing capacitor (tests/faults/window_cap_doubled.patch,
-22.4 to 44.9 fF) was expected by the design review (finding R6) to lengthen the window to about
-4 ns and narrow the -10 dB band to about 0.36 GHz. The window bench in the cal bench gave 2.78 ns for 2.07 ns at tt and 2.70 ns for
-1.98 ns at fast_cold, because the capacitor's ramp is only about 0.7 ns of the window and the
-rest is the delay of the starved stages and the AND. The model's bandwidth then reads 0.615 GHz
-(tt) and 0.580 GHz (fast_cold), above the 0.5 GHz row, so no model row fails and the fault stands
-as a listed miss in signoff/pending. The window was not made more sensitive to its capacitor to
-catch it.
+The planted doubling of the window's timing capacitor (tests/faults/window_cap_doubled.patch, 22.4
+to 44.9 fF) was expected by the design review (finding R6) to lengthen the window to about 4 ns
+and narrow the -10 dB band to about 0.36 GHz. The window bench in the cal bench gave 2.78 ns for
+2.07 ns at tt and 2.70 ns for 1.98 ns at fast_cold, because the capacitor's ramp is only about 0.7
+ns of the window and the rest is the delay of the starved stages and the AND. The model's
+bandwidth then reads 0.615 GHz (tt) and 0.580 GHz (fast_cold), above the 0.5 GHz row, so no model
+row fails and the fault stands as a listed miss in signoff/pending. The window was not made more
+sensitive to its capacitor to catch it.
 
 blep_cal goes through the stock OpenROAD flow on sky130hd with both library corners repaired
 (CORNERS = slow fast) and a setup and hold margin of 0.2 ns. The div counter's increment into its
@@ -986,14 +1017,14 @@ nine runs side by side).
      - 127.0
      - 355
 
-With the 20 ps cap the carrier figure read 1.3 to 1.5 % below the 5 ps run and the figures depend on the
-accidents of the step sequence: the second cut's own run read 3.9607 GHz and -0.9647 with the
-reference current moved from one supply node to another. The tx bench now caps the burst run at
-10 ps with trtol = 15, which reads 0.31 % below the 5 ps run and costs about a quarter less CPU
-time than the second cut's run. The correlation moves by up to 0.01 between runs that differ
-only in the time step, so 0.01 is its resolution in this bench. A shorter calibration phase
-before the bursts (12 ns instead of 30 ns) moved the first burst's carrier by 0.25 % and the
-correlation from -0.985 to -0.954, so the tx bench keeps its 30 ns.
+With the 20 ps cap the carrier figure read 1.3 to 1.5 % below the 5 ps run and the figures depend
+on the accidents of the step sequence: the second cut's own run read 3.9607 GHz and -0.9647 with
+the reference current moved from one supply node to another. The tx bench now caps the burst run
+at 10 ps with trtol = 15, which reads 0.31 % below the 5 ps run and costs about a quarter less CPU
+time than the second cut's run. The correlation moves by up to 0.01 between runs that differ only
+in the time step, so 0.01 is its resolution in this bench. A shorter calibration phase before the
+bursts (12 ns instead of 30 ns) moved the first burst's carrier by 0.25 % and the correlation from
+-0.985 to -0.954, so the tx bench keeps its 30 ns.
 
 The following table gives every figure of the second cut's benches and of the present ones at tt
 and slow_cold, with the resolution each figure has in the bench. Both columns come from
@@ -1129,3 +1160,539 @@ agreement figure as described above. A calibration phase of 12 ns instead of 30 
 tx bursts would take about a third off the burst run and move the first burst's carrier and the
 correlation. A 20 ps cap on the burst run's time step with trtol=15 would take about 30 % off
 that run and read the carrier 1.5 % low.
+
+11 Third cut: code range over five corners
+==========================================
+
+The range rows need f(0) at most 3.7 GHz and f(31) at least 4.3 GHz at every corner. With 2 %
+to spare at both ends, f(31) at the slowest corner must be at least 1.209 times f(0) at the
+fastest. The second cut's extracted core reached 1.08 once fast_hot was added and 3 fF of route
+estimate was put on each of p1, n1, p2 and n2 (spice/blep_tx.spice and benches/core.sp). The third
+cut keeps the second cut's ring and changes the DAC's PMOS diode, and its extracted core reaches
+1.218.
+
+11.1 Ring at a fixed reference
+------------------------------
+
+benches/blocks/ring_table.sp runs the core with its real next stages and the route estimate
+(benches/core_fixture.spice) at codes 0, 1, 16, 30 and 31, and at code 31 with the reference raised
+sixfold, which leaves the ring unstarved. It prints the frequency, the mean starved rail (vr),
+the peak of p2, the mean drain voltage of a starving source and that source's headroom above
+saturation (vdd less its drain voltage less its saturation voltage), and the starving gate's
+kick. The following table was run on the second cut's schematic with the reference held at
+10 uA at every point (benches/blocks/run.sh with a process:vdd:temp point, R and C following the
+process). Frequencies are in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - f(0)
+     - f(16)
+     - f(31)
+     - unstarved
+     - vr at 0 (V)
+     - vr at 31 (V)
+     - p2 peak at 0 (V)
+     - headroom at 0 (mV)
+     - headroom at 31 (mV)
+   * - ss, 1.7 V, 0 C
+     - 2.831
+     - 3.773
+     - 4.313
+     - 5.054
+     - 1.382
+     - 1.522
+     - 1.265
+     - 173
+     - -9
+   * - ss, 1.7 V, 27 C
+     - 2.902
+     - 3.852
+     - 4.366
+     - 5.069
+     - 1.367
+     - 1.513
+     - 1.277
+     - 179
+     - -11
+   * - ss, 1.7 V, 70 C
+     - 3.018
+     - 3.953
+     - 4.415
+     - 5.063
+     - 1.344
+     - 1.499
+     - 1.285
+     - 188
+     - -14
+   * - ss, 1.9 V, 0 C
+     - 3.005
+     - 4.011
+     - 4.681
+     - 6.145
+     - 1.417
+     - 1.582
+     - 1.286
+     - 336
+     - 128
+   * - ss, 1.9 V, 27 C
+     - 3.069
+     - 4.071
+     - 4.707
+     - 6.076
+     - 1.402
+     - 1.574
+     - 1.299
+     - 342
+     - 125
+   * - ss, 1.9 V, 70 C
+     - 3.175
+     - 4.144
+     - 4.721
+     - 5.962
+     - 1.381
+     - 1.562
+     - 1.308
+     - 350
+     - 120
+   * - tt, 1.7 V, 0 C
+     - 2.953
+     - 4.030
+     - 4.749
+     - 5.831
+     - 1.323
+     - 1.474
+     - 1.211
+     - 233
+     - 40
+   * - tt, 1.7 V, 27 C
+     - 3.056
+     - 4.141
+     - 4.799
+     - 5.812
+     - 1.307
+     - 1.463
+     - 1.219
+     - 240
+     - 39
+   * - tt, 1.7 V, 70 C
+     - 3.215
+     - 4.263
+     - 4.831
+     - 5.756
+     - 1.283
+     - 1.449
+     - 1.222
+     - 249
+     - 37
+   * - tt, 1.9 V, 0 C
+     - 3.152
+     - 4.292
+     - 5.048
+     - 6.934
+     - 1.356
+     - 1.519
+     - 1.232
+     - 399
+     - 192
+   * - tt, 1.9 V, 27 C
+     - 3.249
+     - 4.376
+     - 5.070
+     - 6.837
+     - 1.340
+     - 1.510
+     - 1.240
+     - 405
+     - 191
+   * - tt, 1.9 V, 70 C
+     - 3.398
+     - 4.464
+     - 5.074
+     - 6.676
+     - 1.317
+     - 1.496
+     - 1.244
+     - 414
+     - 188
+   * - ff, 1.7 V, 0 C
+     - 3.165
+     - 4.340
+     - 5.144
+     - 6.733
+     - 1.251
+     - 1.402
+     - 1.128
+     - 308
+     - 115
+   * - ff, 1.7 V, 27 C
+     - 3.332
+     - 4.488
+     - 5.187
+     - 6.655
+     - 1.235
+     - 1.391
+     - 1.131
+     - 314
+     - 114
+   * - ff, 1.7 V, 70 C
+     - 3.589
+     - 4.601
+     - 5.192
+     - 6.506
+     - 1.212
+     - 1.377
+     - 1.124
+     - 323
+     - 111
+   * - ff, 1.9 V, 0 C
+     - 3.429
+     - 4.657
+     - 5.449
+     - 7.837
+     - 1.283
+     - 1.442
+     - 1.149
+     - 474
+     - 273
+   * - ff, 1.9 V, 27 C
+     - 3.588
+     - 4.764
+     - 5.463
+     - 7.685
+     - 1.267
+     - 1.432
+     - 1.151
+     - 480
+     - 272
+   * - ff, 1.9 V, 70 C
+     - 3.832
+     - 4.831
+     - 5.438
+     - 7.433
+     - 1.244
+     - 1.419
+     - 1.143
+     - 489
+     - 267
+
+At a fixed current the ring speeds up hot because its starved rail falls with the threshold
+voltages. At ff and 1.7 V the mean rail at code 0 falls from 1.251 V at 0 C to 1.212 V at 70 C,
+and f(0) rises by 13.4 % (6.6 % at ss, 1.7 V). At code 31 the rise is only 0.9 to 2.4 %, because
+the ring there runs at 0.80 to 0.87 of its unstarved speed, which falls hot with the mobility
+(6.73 to 6.51 GHz at ff, 1.7 V).
+
+The supply dependence comes from the starving sources' output conductance. They run with only
+0.3 to 0.6 V across them (L = 0.25 um, 0.17 to 0.49 V above saturation at code 0). From 1.7 to
+1.9 V at ff and 70 C the rail rises by 32 mV, so the sources see 0.17 V more, their current rises
+by about 7.5 % and f(0) by 6.8 % (6.1 % at ss, 0 C).
+
+At ss and 1.7 V the sources leave saturation at code 31 (9 to 14 mV short), and the unstarved
+ring runs only 1.15 to 1.17 times f(31) (5.05 to 5.07 GHz). The exponent a(31) there is 0.33 to
+0.40.
+
+11.2 Design attempts
+--------------------
+
+Each attempt was sized on the schematic with ring_table.sp at the five corners and the crossings,
+centred so that f(0) at fast_hot is 3.56 to 3.60 GHz, and the candidates were run over all 32
+codes (benches/core.sp with CORE=schematic). The following table gives the figure that the range
+needs, f(31) at the slowest corner over f(0) at the fastest, against 1.209, and f(0) at the
+crossing of fast transistors with high R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design (schematic, 3 fF route)
+     - f(0) at the fastest corner
+     - f(31) at the slowest corner
+     - ratio
+     - largest step
+     - f(0) at ff, 1.9 V, 0 C, high R and C
+   * - second cut
+     - 3.989 (fast_hot)
+     - 4.219 (slow_cold)
+     - 1.058
+     - 2.50 %
+     - 3.586
+   * - 1: sources 2 x 1600/0.4 um, switches 2 x 600 um, diode 220/0.4 um
+     - 3.595 (fast_hot)
+     - 4.018 (slow_cold)
+     - 1.118
+     - 2.51 %
+     - 3.292
+   * - 2: as 1, 296 ohm in the diode source, diode 560/0.4 um, NB = 70
+     - 3.558 (fast_hot)
+     - 4.396 (slow_hot)
+     - 1.235
+     - 2.39 %
+     - 4.372
+   * - 2a: as 2 with 126 ohm, NB = 52
+     - 3.595 (fast_hot)
+     - 4.516 (slow_hot)
+     - 1.256
+     - 2.70 %
+     - 4.051
+   * - 3: as 1, DAC units in low Vt against a regular-Vt diode
+     - 3.710 (fast_cold)
+     - 4.011 (slow_hot)
+     - 1.081
+     - 2.48 %
+     - 3.711
+   * - 4: as 1, 164 ohm, diode 430/0.4 um, NB = 58
+     - 3.584 (fast_hot)
+     - 4.333 (slow_hot)
+     - 1.209
+     - 2.39 %
+     - 4.013
+   * - 5: second-cut ring, 192 ohm, diode 132/0.25 um, NB = 54
+     - 3.827 (fast_hot)
+     - 4.364 (slow_cold)
+     - 1.140
+     - 2.48 %
+     - 4.070
+
+Attempt 1 takes the supply out of the sources. Sources of L = 0.4 um and three times the width
+halve the supply dependence (f(0) at fast_hot 3.9 % above the same point at 1.7 V, against 6.9 %)
+and keep the sources in saturation at code 31 (65 to 120 mV at the slow corners). The ratio rises
+from 1.058 to 1.118.
+
+Attempt 2 adds a res_high_po resistor in the PMOS diode's source. The sources then see the
+diode's gate voltage plus the resistor's drop, so their current grows faster than the DAC
+current (a(0) of 1.2 to 1.6, NB raised to 70 for the step) and falls hot with the diode's
+overdrive, and the high resistor corner comes with the slow process. This meets the ratio on
+the locked corners (1.235 over all 32 codes). At the crossing of fast transistors with high R
+and C (1.9 V, 0 C, 10.5 uA) f(0) is 4.37 GHz against 3.43 GHz at fast_cold, because most of the
+sources' overdrive is then the resistor's drop and the resistor's sheet (325 ohm, +45 and -48
+ohm at its corners) spreads independently of the transistors. The search would pick code 0 there
+and send 4.37 GHz. A smaller resistor (2a) still gives 4.05 GHz.
+
+Attempt 3 draws the DAC units in low Vt against a regular-Vt diode, so that the units see a
+threshold difference in place of the resistor's drop. The temperature is over-compensated
+(slow_cold faster than slow_hot at code 0) and the difference between the two thresholds spreads
+with the process, so the ratio falls to 1.081.
+
+Attempt 4 joins attempt 1's sources to a 164 ohm resistor. It met the ratio on the schematic
+(1.209) and on the extracted core (1.289 over all codes, f(0) at most 3.542 GHz and f(31) at least
+4.564 GHz), and failed in the transmitter. The larger sources' drains carry about 2.6 pF, which
+charge to vdd while the ring is held and empty onto the rail at each burst. The bursts ran 3.9 %
+above the continuous frequency with first half periods 9 % short (ring_burst.sp, schematic, tt,
+code 16), the tx bench sent 4.25 GHz at tt and 4.41 GHz at fast_hot where its search had picked
+3.99 and 4.00 GHz, and the energy rose to 81.7 pJ at tt. The dummy M60 was scaled with the
+sources' gate area for this attempt; the range figures, read 2 to 5 ns after the ring starts,
+moved by up to 6 % with its size.
+
+Attempt 5 is the third cut. It keeps the second cut's ring and sources, so the bursts, the kick
+and the energy stay as they were, and puts a 192 ohm resistor in the source of a 132/0.25 um
+diode. The supply lever is left out, so the ratio on the schematic is lower than attempt 4's, and
+extraction adds 6.8 % (1.140 to 1.218) (the fast corners lose more speed to the wiring than the
+slow ones).
+
+11.3 Third cut
+--------------
+
+The following table gives the devices that changed. The ring, its sources, switches, keep-alive,
+dummy and kick capacitor are the second cut's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - second cut
+     - third cut
+     - reason
+   * - M10, M14 (starving sources)
+     - 2 x 500/0.25 um
+     - unchanged
+     - attempts 1 and 4 drew them 3.2 times wider; their drains then carry 2.6 pF that each burst empties onto the rail
+   * - M82 (PMOS diode)
+     - 69.6/0.25 um
+     - 132/0.25 um, source on pdeg
+     - with R1, its overdrive sets how much of the sources' gate drive is the resistor's drop
+   * - R1 (degeneration)
+     - none
+     - res_high_po, 5.73 x 2.16 um, 192 ohm
+     - the sources see the diode's gate voltage plus I R
+   * - base
+     - 38 units of 1.6/4 um
+     - 54 units of 1.24/4 um
+     - a(0) near 1.25 needs NB of 54 for a step under 2.5 %
+   * - bits 0 to 4
+     - 1 to 16 units of 1.6/4 um
+     - 1 to 16 units of 1.24/4 um
+     - 3.65 uA a unit from the 3.4/4 um diode that the window and driver share
+
+The DAC draws 178 to 184 uA at code 0 and 280 to 289 uA at code 31 at typical over 30 mismatch
+samples (dac bench), about what the second cut drew, and its smallest step is 0.870 LSB.
+
+The schematic runs the fast corners 5 to 6 % faster than the extracted core and the slow ones
+up to 1 % slower, so on the schematic f(0) at fast_hot is 3.827 GHz and range_low is missed
+there; the rows are judged on the extracted core (section 11.4). On the schematic the sources
+are 17 mV (slow_cold) and 12 mV (slow_hot) short of saturation at code 31, and the unstarved ring
+runs 5.15 GHz at both slow corners.
+
+11.4 Drawn core
+---------------
+
+layout/core.tcl draws R1 with the kit's generator above the vdd rail over the mirror, its
+lower head on the rail and its upper head on metal2 down to the mirror's source comb; the
+reference diode is drawn in as many fingers as keep it within the switch row's height, and an
+n-tap between the mirror and the pull-up keeps the pull-up within 15 um of one. The keep-alive
+is drawn in fingers of at most 25 um, and M54 stands left of the dummy M60 so that its metal4
+route to n1 clears the kick capacitor. The core measures 44601 um2 as signoff reads it, and
+signoff/core.toml passes DRC, LVS and range_high at the five corners.
+
+The following table gives the extracted core's figures (signoff run of signoff/core.toml, all 32
+codes, route estimate in the bench), with the exponent taken between codes 0 and 1, between 30
+and 31 and over the range, and R against 1.04 x (4.3/3.7) x S, where S is 1.324 at code 0 (1.306 at
+code 16, 1.280 at code 31).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f(0)
+     - f(16)
+     - f(31)
+     - largest step
+     - a(0)
+     - a(31)
+     - a
+     - R
+     - R over 1.04 x (4.3/3.7) S
+   * - tt
+     - 3.081
+     - 4.244
+     - 5.102
+     - 2.30 %
+     - 1.24
+     - 0.79
+     - 1.11
+     - 1.656
+     - 1.035
+   * - slow_hot
+     - 2.863
+     - 3.857
+     - 4.462
+     - 2.38 %
+     - 1.28
+     - 0.57
+     - 0.98
+     - 1.559
+     - 0.974
+   * - slow_cold
+     - 2.729
+     - 3.717
+     - 4.398
+     - 2.28 %
+     - 1.23
+     - 0.63
+     - 1.05
+     - 1.612
+     - 1.007
+   * - fast_cold
+     - 3.296
+     - 4.517
+     - 5.631
+     - 2.25 %
+     - 1.21
+     - 0.97
+     - 1.18
+     - 1.708
+     - 1.068
+   * - fast_hot
+     - 3.612
+     - 4.855
+     - 5.628
+     - 2.27 %
+     - 1.22
+     - 0.67
+     - 0.98
+     - 1.558
+     - 0.974
+
+Both ends keep their 2 % to spare: f(0) is at most 3.612 GHz (fast_hot, 2.4 % under 3.7 GHz) and
+f(31) at least 4.398 GHz (slow_cold, 2.3 % over 4.3 GHz), so the top is met by 0.2 % over the
+4.39 GHz aimed at. The largest step is 2.38 %. R is below the gate of the architecture at slow_hot
+and fast_hot by 2.6 %: that gate asks every corner for the R that the two ends need, and the
+two ends are met because the corners with the lowest R are not the ones that bound the range.
+The unstarved ring with the extracted wiring and the route runs 5.324 GHz at slow_cold and
+5.334 GHz at slow_hot (ring_table.sp with CORE=extracted), against the 5.27 GHz asked, and
+the extracted netlist has no named source nodes, so the sources' headroom is known only on the
+schematic (section 11.3).
+
+
+11.5 Crossings and mismatch of the drawn core
+---------------------------------------------
+
+`make core-sweeps` runs benches/core.sp on the extracted core at the crossings of
+sweeps/core_sweeps.toml and with 10 fixed-seed mismatch samples at slow_cold and fast_hot. The
+following table gives the crossings (signoff sim of sweeps/core_sweeps.toml on the tree of
+commit CIHASH).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f(0) GHz
+     - f(31) GHz
+     - largest step
+   * - ff_1v7_hot (ff, 1.7 V, 70 C, high R and C, 9.5 uA)
+     - 3.381
+     - 5.457
+     - 2.38 %
+   * - ss_1v9_cold (ss, 1.9 V, 0 C, low R and C, 10.5 uA)
+     - 2.890
+     - 4.672
+     - 2.17 %
+   * - ff_1v9_cold (ff, 1.9 V, 0 C, high R and C, 10.5 uA)
+     - 3.783
+     - 6.304
+     - 2.39 %
+
+range_low is missed at ff_1v9_cold by 2.3 %, where the poly resistor's high corner meets fast
+transistors. The table there still runs from 3.78 GHz, so the search finds 4.0 GHz within one
+step and the carrier is not affected. The case is listed in the datasheet (section 10), and the
+row stays in sweeps/core_sweeps.toml.
+
+The following table gives the 10 fixed-seed mismatch samples at each end of the range (signoff
+sim of sweeps/core_sweeps.toml with --samples 10 on the tree of commit CIHASH), beside the
+nominal figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - 10 samples
+     - standard deviation
+     - samples outside the row
+   * - f(0) at fast_hot, GHz
+     - 3.612
+     - 3.464 to 3.777
+     - 0.091
+     - 2 above 3.7
+   * - f(31) at slow_cold, GHz
+     - 4.398
+     - 4.288 to 4.482
+     - 0.050
+     - 1 below 4.3
+   * - largest step at fast_hot
+     - 2.27 %
+     - 2.18 to 2.38 %
+     - 0.06 %
+     - none
+   * - largest step at slow_cold
+     - 2.28 %
+     - 2.20 to 2.34 %
+     - 0.04 %
+     - none
+
+Mismatch moves the whole table up or down together, by 2.5 % (one standard deviation) at
+fast_hot and 1.1 % at slow_cold, so the 2 % kept at each end covers less than one standard
+deviation at fast_hot. Three of the twenty samples miss a range row, by up to 2.1 %. The steps
+stay under 2.4 % in every sample. The devices behind the spread were not traced; the mirror's
+reference devices (the 3.4/4 um diode and the 132/0.25 um PMOS diode) move every code alike,
+and the units move single codes. These are recorded misses of the make target, not rows of
+the specification, which judges the range at the corners.

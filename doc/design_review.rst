@@ -210,8 +210,8 @@ reading. The table gives each finding with its fix and the test or run that cove
 The second cut was read once more and run outside its four corners and under mismatch. Findings
 M7 to M13 come from those runs, R16 to R20 from the reading, and V1 to V5 from the reading of the
 revised plan. The table gives the findings whose fix has landed in the benches, the
-configurations or the records. The circuit findings (M8, M9, M12, R16 to R18, R20 and V1 to V4)
-have no row yet, and M7 has its corner but not its circuit fix.
+configurations or the records. The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4
+have no row yet.
 
 .. list-table::
    :header-rows: 1
@@ -227,10 +227,34 @@ have no row yet, and M7 has its corner but not its circuit fix.
        ff, 1.9 V, 70 C the extracted core reads f(0) = 3.90 GHz, and range_low fails there.
      - high
      - fast_hot (ff, 1.9 V, 70 C, low R and C, 10.5 uA) is a locked corner of both
-       configurations; the ring and DAC are still to be changed.
-     - cal and core.toml at five corners in CI: range_low at fast_hot reads 3.901 GHz and stands
-       in signoff/pending; the cal bench there also finds that div does not divide by 32 at
-       code 1 (model_agreement pending).
+       configurations. The third cut degenerates the DAC's PMOS diode with a 192 ohm poly
+       resistor, so the ring current falls hot and the table bends upwards (design notes,
+       section 11); S at code 0 falls from 1.42 to 1.32.
+     - cal and core.toml at five corners in CI: f(0) at most 3.613 GHz, f(31) at least
+       4.382 GHz on the extracted core; the five-corner a, S, R table in the design notes,
+       section 11.4.
+   * - R17
+     - range_high was met by 0.6 % with no load for the route from the ring to the driver and
+       prescaler inputs.
+     - high
+     - 3 fF on each of p1, n1, p2 and n2 in spice/blep_tx.spice and benches/core.sp, which take
+       2.5 to 2.8 % off the second cut's table; the third cut's range is sized with them in
+       place.
+     - core.toml and cal range_high at five corners: 4.398 and 4.382 GHz at slow_cold, 2.3 and
+       1.9 % to spare.
+   * - V1
+     - No single range lever closes the range.
+     - high
+     - Measured before sizing: the ring at a fixed reference at 18 points of process, supply and
+       temperature, with its rail, swing and source headroom. Five changes of the ring and DAC
+       were sized on the schematic; longer sources alone reach 1.118 of the 1.209 that the two
+       ends need, a threshold-difference mirror 1.081, and a resistor-degenerated diode 1.14 to
+       1.26, the larger resistors at the price of f(0) near 4.05 to 4.37 GHz where fast
+       transistors meet high-resistance poly. The third cut keeps the second cut's ring with a
+       192 ohm resistor and reaches 1.218 on the extracted core.
+     - benches/blocks/ring_table.sp and benches/core.sp with CORE=schematic (design notes,
+       sections 11.1 and 11.2); make core-sweeps for the extracted core at the crossings and
+       with mismatch (section 11.5).
    * - M10
      - The model's -10 dB band was 8 to 29 % narrower than the mean spectrum of the transistor
        bursts, and nothing printed the transistors' band.

@@ -17,6 +17,12 @@ Xwindow vdd vss en_i en_b ibias sym_i win window
 Xcore   vdd vss en_i en_b ring_en ring_en_b ibias c0 c1 c2 c3 c4 p1 n1 p2 n2 vr core
 Xpre    vdd vss en_i en_b p1 n1 div prescaler
 
+* route from the ring to the driver and prescaler inputs, until they are drawn
+Croute_p1 p1 vss 3f
+Croute_n1 n1 vss 3f
+Croute_p2 p2 vss 3f
+Croute_n2 n2 vss 3f
+
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------

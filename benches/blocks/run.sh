@@ -2,7 +2,7 @@
 # ==============================================================================
 # run.sh : one block bench at one corner, outside signoff
 # ==============================================================================
-# usage: benches/blocks/run.sh DECK [CORNER]
+# usage: [CORE=schematic|extracted] benches/blocks/run.sh DECK [CORNER | PROCESS:VDD:TEMP[:IBIAS]]
 set -euo pipefail
 
 deck=$(realpath "$1")
@@ -21,10 +21,19 @@ case $corner in
   ff_1v7_hot)  process=ff rescap=res_high__cap_high     fetpar=ff respar=high cappar=high vdd=1.7 temp=70 ibias=9.5 ;;
   ss_1v9_cold) process=ss rescap=res_low__cap_low       fetpar=ss respar=low  cappar=low  vdd=1.9 temp=0  ibias=10.5 ;;
   ff_1v9_cold) process=ff rescap=res_high__cap_high     fetpar=ff respar=high cappar=high vdd=1.9 temp=0  ibias=10.5 ;;
+  # any point as process:vdd:temp[:ibias], R and C following the process
+  ss:*|tt:*|ff:*)
+    IFS=: read -r process vdd temp ibias <<< "$corner"
+    ibias=${ibias:-10.0}
+    case $process in
+      ss) rescap=res_high__cap_high       fetpar=ss respar=high cappar=high ;;
+      tt) rescap=res_typical__cap_typical fetpar=tt respar=nom  cappar=nom  ;;
+      ff) rescap=res_low__cap_low         fetpar=ff respar=low  cappar=low  ;;
+    esac ;;
   *) echo "run.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 
-out=$root/build/blocks/$(basename "$deck" .sp).$corner
+out=$root/build/blocks/$(basename "$deck" .sp).${corner//:/_}${CORE:+.$CORE}
 mkdir -p "$out"
 
 # header
@@ -42,6 +51,11 @@ mkdir -p "$out"
   echo ".temp $temp"
   echo ".param vdd=$vdd ibias_ua=$ibias"
   for c in "$root"/build/cells/*.spice; do [ -f "$c" ] && echo ".include $c"; done
+  # a deck written for the drawn core runs on its schematic or its extraction
+  case ${CORE:-} in
+    schematic) echo ".include $root/spice/core.spice" ;;
+    extracted) echo ".include $root/build/extracted/core.spice" ;;
+  esac
   sed '1d' "$deck"
 } > "$out/run.sp"
 
@@ -51,6 +65,7 @@ set ng_nomodcheck
 set num_threads=1
 setcs sourcepath = ( \$sourcepath '$root' )
 INIT
+[ "${CORE:-}" = extracted ] && echo "set core_extracted" >> "$out/.spiceinit"
 
 cd "$out"
 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }

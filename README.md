@@ -32,27 +32,27 @@ and application notes. The core (ring, DAC, starving mirror and its decoupling) 
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
 of every row of the specification at the five locked corners from `signoff run` of both
-configurations in `bash .ci/run` on a fresh clone of commit 676ed58 (2026-12-21, this machine).
+configurations in `bash .ci/run` on a fresh clone of commit CIHASH (2026-12-22, this machine).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
 | function_tt, function (tx.errors) | 0 | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
-| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.043 | 3.947 | 4.005 | 4.055 | 4.080 | met | tx, extracted core |
-| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.189 | 2.986 | 2.751 | 3.445 | 3.901 | missed at fast_hot, pending | cal, extracted core |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.090 | 4.479 | 4.326 | 5.686 | 5.799 | met | cal, extracted core |
-| step (cal.step_max_pct) | at most 2.5 % | 2.36 | 2.36 | 2.27 | 2.32 | 2.36 | met | cal, extracted core |
-| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.099 | 4.492 | 4.340 | 5.693 | 5.805 | met | core, extracted |
-| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.891 (worst) | | | | | met | dac, schematic |
-| startup (tx.settle_ns) | at most 1.0 ns | 0.509 | 0.622 | 0.629 | 0.404 | 0.434 | met | tx, extracted core |
-| peak (tx.peak_mv) | at least 100 mV | 162.1 | 110.5 | 126.2 | 213.5 | 185.3 | met | tx, extracted core |
-| correlation (tx.corr) | -1.0 to -0.9 | -0.995 | -0.988 | -0.985 | -0.998 | -0.999 | met | tx, extracted core |
-| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.991 | 3.926 | 3.945 | 4.030 | 4.066 | met | cal, model |
-| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.853 | 0.858 | 0.802 | 0.803 | 0.837 | met | cal, model |
-| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.565 | 3.498 | 3.544 | 3.628 | 3.647 | met | cal, model |
-| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.418 | 4.355 | 4.346 | 4.431 | 4.484 | met | cal, model |
-| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.18 | 0.31 | 0.17 | not measured | missed at fast_hot, pending | cal, model and extracted core |
-| energy (tx.energy_pj) | at most 80 pJ, typical | 78.7 | 66.8 | 72.4 | 90.7 | 84.8 | met | tx, extracted core |
-| energy_100 (tx.energy100_pj), stretch | at most 80 pJ, typical | 71.6 | | | | | met | tx, extracted core |
+| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.070 | 3.962 | 3.996 | 4.025 | 4.097 | met | tx, extracted core |
+| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.077 | 2.858 | 2.721 | 3.292 | 3.613 | met | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.094 | 4.447 | 4.382 | 5.625 | 5.620 | met | cal, extracted core |
+| step (cal.step_max_pct) | at most 2.5 % | 2.32 | 2.38 | 2.28 | 2.28 | 2.23 | met | cal, extracted core |
+| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.102 | 4.462 | 4.398 | 5.631 | 5.628 | met | core, extracted |
+| dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.870 (worst) | | | | | met | dac, schematic |
+| startup (tx.settle_ns) | at most 1.0 ns | 0.509 | 0.622 | 0.629 | 0.406 | 0.436 | met | tx, extracted core |
+| peak (tx.peak_mv) | at least 100 mV | 161.5 | 111.9 | 126.8 | 212.7 | 185.9 | met | tx, extracted core |
+| correlation (tx.corr) | -1.0 to -0.9 | -0.9990 | -0.9973 | -0.9968 | -0.9998 | -0.9996 | met | tx, extracted core |
+| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 4.014 | 3.939 | 3.941 | 4.006 | 4.085 | met | cal, model |
+| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.858 | 0.855 | 0.801 | 0.799 | 0.839 | met | cal, model |
+| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.586 | 3.511 | 3.541 | 3.607 | 3.665 | met | cal, model |
+| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.443 | 4.366 | 4.342 | 4.406 | 4.504 | met | cal, model |
+| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.08 | 0.18 | 0.25 | 0.16 | not measured | missed at fast_hot, pending | cal, model and extracted core |
+| energy (tx.energy_pj) | at most 80 pJ, typical | 79.6 | 67.9 | 72.4 | 91.8 | 88.2 | met | tx, extracted core |
+| energy_100 (tx.energy100_pj), stretch | at most 80 pJ, typical | 72.2 | | | | | met | tx, extracted core |
 | disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 10.5 | 9.54 | 9.54 | 16.2 | 16.2 | missed | idle, extracted core |
 | logic_bench (logic.failures) | 0 | 0 of 264 checks | | | | | met | logic, model, Icarus |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | | | met | logic, Icarus |
@@ -60,13 +60,13 @@ configurations in `bash .ci/run` on a fresh clone of commit 676ed58 (2026-12-21,
 | setup_fast, hold_fast (flow) | at least 0 ns | 2.713, 0.196 | | | | | met | flow, routed blep_cal |
 | routing (flow.route_violations) | 0 | 0 | | | | | met | flow, routed blep_cal |
 
-The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.916,
-1.007, 1.083, 0.860 and 0.938 GHz at the five corners, against the model's 0.802 to 0.858 GHz
+The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.918,
+0.996, 1.103, 0.860 and 0.935 GHz at the five corners, against the model's 0.799 to 0.858 GHz
 (datasheet section 6). The energy and the disabled current count the host's 10 uA reference
 current, which the benches now draw from the supply they measure. While en is low the macro
 still sinks it, so the disabled current misses its stretch goal at every corner. Two rows are
-met by less than 2 %: range_high at slow_cold (4.326 GHz, 0.6 %) and energy at typical
-(78.7 pJ, 1.6 %).
+met by less than 2 %: range_high at slow_cold (4.382 GHz, 1.9 %) and energy at typical
+(79.6 pJ, 0.5 %).
 
 The following table gives the CI runs, each `bash .ci/run` on a fresh clone with a copy of
 shared beside it and an empty HOME, on this 8-core machine. The runs of 676ed58 had the same
