@@ -264,7 +264,7 @@ cal falls at 39.8 us.
 
 The following table gives the figures of the transmitter at the five corners after calibration.
 The cal and tx figures come from `signoff sim signoff/blep.toml` of the cal and tx benches at the
-five corners on the tree of commit CIHASH, the idle figures from `signoff run` in `bash .ci/run`
+five corners on the tree of commit a677a61, the idle figures from `signoff run` in `bash .ci/run`
 on a fresh clone of that commit (2026-12-22, this machine). The last column names the bench and
 the netlist: "extracted core" means the drawn core's extracted netlist (capacitance only) with the
 other blocks on their schematics. Energy is judged at typical only, and the other corners are
@@ -479,7 +479,7 @@ within 10 dB of it.
 The following table gives the 64-pulse figures of the model (cal bench, model with parameters
 from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
 the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
-`signoff sim` of the cal and tx benches on the tree of commit CIHASH.
+`signoff sim` of the cal and tx benches on the tree of commit a677a61.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +605,7 @@ the others only in its sign, so the mean periodogram does not depend on the reco
 
 The drawn core of this cut was run outside CI at three crossings and with 10 fixed-seed mismatch
 samples at each end of its range (`make core-sweeps`, extracted core, on the tree of commit
-CIHASH). The following table gives its code range there.
+a677a61). The following table gives its code range there.
 
 .. list-table::
    :header-rows: 1

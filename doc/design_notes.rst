@@ -1629,7 +1629,7 @@ schematic (section 11.3).
 `make core-sweeps` runs benches/core.sp on the extracted core at the crossings of
 sweeps/core_sweeps.toml and with 10 fixed-seed mismatch samples at slow_cold and fast_hot. The
 following table gives the crossings (signoff sim of sweeps/core_sweeps.toml on the tree of
-commit CIHASH).
+commit a677a61).
 
 .. list-table::
    :header-rows: 1
@@ -1657,7 +1657,7 @@ step and the carrier is not affected. The case is listed in the datasheet (secti
 row stays in sweeps/core_sweeps.toml.
 
 The following table gives the 10 fixed-seed mismatch samples at each end of the range (signoff
-sim of sweeps/core_sweeps.toml with --samples 10 on the tree of commit CIHASH), beside the
+sim of sweeps/core_sweeps.toml with --samples 10 on the tree of commit a677a61), beside the
 nominal figure.
 
 .. list-table::

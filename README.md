@@ -31,8 +31,11 @@ the calibration sequence and timing, the pins, the crossings and mismatch result
 and application notes. The core (ring, DAC, starving mirror and its decoupling) is drawn
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
-of every row of the specification at the five locked corners from `signoff run` of both
-configurations in `bash .ci/run` on a fresh clone of commit CIHASH (2026-12-22, this machine).
+of every row of the specification at the five locked corners. The cal, tx and core figures come
+from `signoff sim` of the cal and tx benches and `signoff run signoff/core.toml` on the tree of
+commit a677a61 (2026-12-22, this machine); the others from `signoff run` in `bash .ci/run` on a
+fresh clone of commit 676ed58, whose idle, dac, logic and flow benches this change leaves alone
+apart from the DAC's units.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
@@ -81,8 +84,8 @@ benches and figures as 91e44af, whose .ci/run counts its CPU time in its own she
 | `taskset -c 0,1 bash .ci/run` | 676ed58 | 2 | 5288 s (88 min) | 158 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `taskset -c 2-7 bash .ci/run` | 676ed58 | 6 | 4527 s (75 min) | 210 min | SIGNOFF OPEN | SIGNOFF PASS |
 
-blep.toml passed 21 of 23 spec items (range_low and model_agreement fail at fast_hot and stand
-in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The 6-core run shared the
+On 676ed58, blep.toml passed 21 of 23 spec items (range_low and model_agreement failed at
+fast_hot and stood in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The 6-core run shared the
 machine with the 2-core run for most of its spec group, so up to eight simulations ran side by
 side. A bench's CPU time depends on what runs beside it, by a factor of up to 3 on this machine.
 The following table gives the CPU minutes a corner that the benches printed.
