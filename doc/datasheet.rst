@@ -262,10 +262,9 @@ cal falls at 39.8 us.
 5 Electrical characteristics
 ============================
 
-The following table gives the figures of the transmitter at the five corners after calibration.
-The cal and tx figures come from `signoff sim signoff/blep.toml` of the cal and tx benches at the
-five corners on the tree of commit a677a61, the idle figures from `signoff run` in `bash .ci/run`
-on a fresh clone of that commit (2026-12-22, this machine). The last column names the bench and
+The following table gives the figures of the transmitter at the five corners after calibration. Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone
+of commit c8c975f (2026-12-22, this machine, on two cores), and the cal and tx figures equal to
+every printed digit those of `signoff sim` of the same benches on the tree of a677a61. The last column names the bench and
 the netlist: "extracted core" means the drawn core's extracted netlist (capacitance only) with the
 other blocks on their schematics. Energy is judged at typical only, and the other corners are
 given for information. The energy and the currents count the host's reference current, which the
@@ -865,13 +864,13 @@ met, not measured, or not built.
    * - Window fault
      - The planted doubling of the window's timing capacitor is not caught. It lengthens the
        window from 2.07 to 2.78 ns at typical, because the capacitor's ramp is about 0.7 ns of
-       the window and the rest is gate delay, and the model's bandwidth stays at 0.615 GHz,
+       the window and the rest is gate delay, and the model's bandwidth stays at 0.616 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
-   * - Bench time
-     - CI takes 43 minutes on 8 cores and 88 minutes on 2 cores against the 30 aimed at. In the
-       8-core run cal took 3.7 to 5.7 CPU minutes a corner, tx 2.5 to 3.6 and core.toml's bench
-       2.8 to 3.4, within 8, 6 and 4; in runs where more simulations shared the machine cal took
-       up to 14 and tx up to 7.7 (README section 1).
+      * - Bench time
+     - CI takes 59 minutes and 102 CPU minutes on 2 cores (commit c8c975f) against the 30
+       minutes aimed at. cal took 4.4 to 5.3 CPU minutes a corner, tx 2.3 to 3.3 and core.toml's
+       bench 2.5 to 3.9, within 8, 6 and 4; in earlier runs where more simulations shared the
+       machine cal took up to 14 and tx up to 7.7 (README section 1).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

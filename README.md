@@ -31,11 +31,10 @@ the calibration sequence and timing, the pins, the crossings and mismatch result
 and application notes. The core (ring, DAC, starving mirror and its decoupling) is drawn
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
-of every row of the specification at the five locked corners. The cal, tx and core figures come
-from `signoff sim` of the cal and tx benches and `signoff run signoff/core.toml` on the tree of
-commit a677a61 (2026-12-22, this machine); the others from `signoff run` in `bash .ci/run` on a
-fresh clone of commit 676ed58, whose idle, dac, logic and flow benches this change leaves alone
-apart from the DAC's units.
+of every row of the specification at the five locked corners from `signoff run` of both
+configurations in `bash .ci/run` on a fresh clone of commit c8c975f (2026-12-22, this machine,
+`taskset -c 0,1`). The cal and tx figures equal to every printed digit those of `signoff sim` on
+the tree of a677a61, the circuit commit, which the design notes and the datasheet cite.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
@@ -80,12 +79,17 @@ benches and figures as 91e44af, whose .ci/run counts its CPU time in its own she
 
 | run | commit | cores | wall | CPU | blep.toml | core.toml |
 |---|---|---|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run` | c8c975f | 2 | 3519 s (59 min) | 102 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `bash .ci/run` (four simulations side by side) | 91e44af | 8 | 2554 s (43 min) | 102 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `taskset -c 0,1 bash .ci/run` | 676ed58 | 2 | 5288 s (88 min) | 158 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `taskset -c 2-7 bash .ci/run` | 676ed58 | 6 | 4527 s (75 min) | 210 min | SIGNOFF OPEN | SIGNOFF PASS |
 
-On 676ed58, blep.toml passed 21 of 23 spec items (range_low and model_agreement failed at
-fast_hot and stood in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The 6-core run shared the
+On c8c975f, blep.toml passed 22 of 23 spec items (model_agreement fails at fast_hot and stands
+in signoff/pending) and 3 of 4 faults (window_fault, a listed miss), and its run printed
+`ci: cpu 102.0 min (user 100.8, system 1.1), limit 200`, equal to /usr/bin/time's figure; cal
+took 4.4 to 5.3, tx 2.3 to 3.3 and core.toml's bench 2.5 to 3.9 CPU minutes a corner there. On
+676ed58, blep.toml passed 21 of 23 spec items (range_low and model_agreement failed at fast_hot
+and stood in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The 6-core run shared the
 machine with the 2-core run for most of its spec group, so up to eight simulations ran side by
 side. A bench's CPU time depends on what runs beside it, by a factor of up to 3 on this machine.
 The following table gives the CPU minutes a corner that the benches printed.
