@@ -839,24 +839,18 @@ Burst charge from wide starving sources
   continuous frequency and the tx bench sent 4.25 GHz where its search had picked 3.99 GHz.
   Fix: the second cut's sources are kept, and the range is taken from the diode's degeneration.
 
-Reference row taller than the switch row
-  Cause: a 5.24 um reference diode drawn in one finger moved the switch row down, and the en
-  line met the en_b route (LVS: en and en_b shorted).
-  Fix: the reference diode is drawn in fingers no taller than 3.4 um.
+Layout of the wide-source attempt
+  Cause: in attempt 4 of section 11.2 a 5.24 um reference diode drawn in one finger lowered the
+  switch row so that the en line met the en_b route, a wider dummy M60 pushed M54's metal4 route
+  to n1 across the plate of C11, and a wider mirror left the pull-up 15.5 um from an n-tap (LVS
+  and DRC LU.3).
+  Fix: the attempt was dropped; the third cut draws those devices at the second cut's sizes.
 
-Reset route across the kick capacitor
-  Cause: a wider dummy M60 pushed M54 to the right, and its metal4 route to n1 crossed the
-  plate of C11 (LVS: n1 and vr shorted).
-  Fix: M54 stands left of M60, and the enl line runs on to M60's comb.
-
-Pull-up out of tap range
-  Cause: a wider mirror left the DAC's pull-up 15.5 um from the nearest n-tap (DRC LU.3).
-  Fix: an n-tap between the mirror and the pull-up.
-
-Resistor head on the mirror's tap
-  Cause: with a narrow mirror, the metal2 drop from the resistor's upper head landed on the new
-  n-tap's strap instead of the mirror's comb, shorting the resistor from vdd to pdeg.
-  Fix: the resistor is placed over the centre of the mirror's comb.
+Resistor head off the mirror's comb
+  Cause: the metal2 drop from R1's upper head was placed at a fixed offset from the mirror's
+  edge, and with a narrow mirror it missed the comb and landed on a tap strap, shorting R1 from
+  vdd to pdeg.
+  Fix: R1 is centred over the mirror's comb.
 
 9 Model and calibration logic flow
 ==================================
@@ -1535,13 +1529,11 @@ runs 5.15 GHz at both slow corners.
 11.4 Drawn core
 ---------------
 
-layout/core.tcl draws R1 with the kit's generator above the vdd rail over the mirror, its
-lower head on the rail and its upper head on metal2 down to the mirror's source comb; the
-reference diode is drawn in as many fingers as keep it within the switch row's height, and an
-n-tap between the mirror and the pull-up keeps the pull-up within 15 um of one. The keep-alive
-is drawn in fingers of at most 25 um, and M54 stands left of the dummy M60 so that its metal4
-route to n1 clears the kick capacitor. The core measures 44601 um2 as signoff reads it, and
-signoff/core.toml passes DRC, LVS and range_high at the five corners.
+layout/core.tcl draws R1 with the kit's generator above the vdd rail, centred over the mirror,
+its lower head on the rail and its upper head on metal2 down to the mirror's source comb. The
+DAC's array grows to 7 by 13 for the 85 units, and the rest of the core is drawn as before. The
+core measures 44601 um2 as signoff reads it, and signoff/core.toml passes DRC, LVS and
+range_high at the five corners.
 
 The following table gives the extracted core's figures (signoff run of signoff/core.toml, all 32
 codes, route estimate in the bench), with the exponent taken between codes 0 and 1, between 30

@@ -609,14 +609,12 @@ set dev(M55) [mos p $x $y0 $precharge_w 0.15 1 top [list [expr {$y0 + $precharge
 set x [expr {[dict get $dev(M55) x2] + 1.4}]
 set dev(M13) [mos p $x $y0 $keep_p_w 0.15 1 top]
 set x [expr {[dict get $dev(M13) x2] + 1.0}]
-set keep_nf [expr {int(ceil($keep_w / $finger))}]
-set keep_nf [expr {$keep_nf + $keep_nf % 2}]
-set dev(M12) [mos p $x $y0 [expr {double($keep_w) / $keep_nf}] $keep_l $keep_nf bottom [list [expr {$y0 + 2.0}]]]
+set dev(M12) [mos p $x $y0 $keep_w $keep_l 1 bottom]
 set x [expr {[dict get $dev(M12) x2] + 1.4}]
-set dev(M54) [mos p $x $y0 $reset_n1p_w 0.15 1 top]
-set x [expr {[dict get $dev(M54) x2] + 1.4}]
 set dev(M60) [mos p $x $y0 [expr {double($dummy_w) / $dummy_nf}] $dummy_l $dummy_nf bottom]
 set x [expr {[dict get $dev(M60) x2] + 1.4}]
+set dev(M54) [mos p $x $y0 $reset_n1p_w 0.15 1 top]
+set x [expr {[dict get $dev(M54) x2] + 1.4}]
 set dev(M10a) [mos p $x $y0 $finger $source_l $source_half bottom $bar_ys]
 set x [expr {[dict get $dev(M10a) x2] + 1.4}]
 set dev(M10b) [mos p $x $y0 $finger $source_l $source_half bottom $bar_ys]
@@ -732,7 +730,7 @@ foreach y [dict get $dev(M9) bbars] {
 }
 wire metal3 0.33 $xs3 [expr {$y0+3}] $xs3 $enl_y
 via2 $xs3 $enl_y h
-wire metal2 0.4 [expr {$xs-3.8}] $enl_y [expr {max($xc, $xm) + 0.2}] $enl_y
+wire metal2 0.4 [expr {$xs-3.8}] $enl_y [expr {$xc+0.2}] $enl_y
 
 # M13 is a diode: drain strip joined to its gate bar
 set s1x [lindex [dict get $dev(M13) strips] 1]
@@ -1119,8 +1117,7 @@ set bus_bottom [expr {$bus_top - 5 * $bus_pitch - 0.15}]
 # 2 um.  Each source comb reaches its bus on a metal2 riser, the drains share
 # a metal2 pbias line, and each gate drops to a pad.
 set switch_h 2.0
-set diode_nf [expr {int(ceil($diode_w / 3.4))}]
-set row_h [expr {max($switch_h, double($diode_w) / $diode_nf, $foot_w, $clamp_w)}]
+set row_h [expr {max($switch_h, $diode_w, $foot_w, $clamp_w)}]
 set row_y [expr {$bus_bottom - 1.2 - $row_h - 0.7}]
 set pbias_line_y [expr {$row_y + 0.21}]
 set pad_y   [expr {$row_y - 1.3}]
@@ -1168,7 +1165,7 @@ wire metal3 0.5 $pbias_x $pbias_line_y $pbias_x $pbias_y
 set x [expr {$array_x + $unit_dx + 0.2}]
 set foot  [mos n $x $row_y $foot_w 0.15 1 top]
 set x [expr {[dict get $foot x2] + 0.9}]
-set diode_dev [mos n $x $row_y [expr {double($diode_w) / $diode_nf}] $diode_l $diode_nf top]
+set diode_dev [mos n $x $row_y $diode_w $diode_l 1 top]
 set x [expr {[dict get $diode_dev x2] + 1.2}]
 set clamp [mos n $x $row_y $clamp_w 0.15 1 top]
 
@@ -1190,7 +1187,7 @@ rect metal1 [expr {$foot_d-0.115}] $cy1 $cx2 $cy2
 # diode: drain strip up to its own gate bar, ibias track down onto the bar
 set diode_d [lindex [dict get $diode_dev strips] 1]
 lassign [dict get $diode_dev gate] gx1 gy1 gx2 gy2
-rect metal1 [expr {$diode_d-0.115}] [expr {$row_y + double($diode_w) / $diode_nf}] [expr {$diode_d+0.115}] $gy2
+rect metal1 [expr {$diode_d-0.115}] [expr {$row_y + $diode_w}] [expr {$diode_d+0.115}] $gy2
 rect metal1 $gx1 $gy1 [expr {$diode_d+0.115}] $gy2
 set ibias_x [track_x $ibias_col ibias]
 set ibias_land [expr {($gx1 + $gx2) / 2}]
@@ -1238,26 +1235,22 @@ set x [expr {[dict get $mirror_dev x2] + 1.4}]
 set pullup [mos p $x $y0 $pullup_w 0.15 1 bottom [list [expr {$y0 + 1}]]]
 set row_right [expr {[dict get $pullup x2] + 1.4}]
 
-# a tap between the mirror and the pull-up keeps the pull-up within 15 um of one
-set xt [expr {[dict get $pullup x1] - 0.7}]
-vtap n [expr {$xt-0.205}] [expr {$xt+0.205}] [expr {$y0 + 0.3}] [expr {$y0 + 11.5}]
-rect metal1 [expr {$xt-0.115}] [expr {$y0 + 11.0}] [expr {$xt+0.115}] $vdd_y
-
 # pull-up source up to the vdd rail, which runs on over both
 lassign [dict get $pullup comb] x1 y1 x2 y2
 rect metal1 $x1 $y1 $x2 [expr {$vdd_y + 0.5}]
 
-# R1 above the rail, drawn by the kit's generator with its guard ring: the
-# lower head on the rail, the upper head down to the mirror's comb on metal2
+# R1 above the rail, drawn by the kit's generator with its guard ring and
+# centred over the mirror's comb: the lower head on the rail, the upper head
+# down to the comb on metal2.  The generator puts the cell's corner at the
+# box, the heads' centre 3.43 um right of it, the lower head from 0.63 to
+# 2.67 um up and the upper head's centre 3.64 um plus L up.
 lassign [dict get $mirror_dev comb] x1 y1 x2 y2
+set drop_x [expr {($x1 + $x2) / 2}]
 set comb_y [expr {($y1 + $y2) / 2}]
-set res_x [expr {($x1 + $x2) / 2 - 3.43}]
-set res_y [expr {$vdd_y + 3.0}]
+set res_x  [expr {$drop_x - 3.43}]
+set res_y  [expr {$vdd_y + 3.0}]
 box ${res_x}um ${res_y}um ${res_x}um ${res_y}um
 magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xr1 l $degen_l
-set head_x1 [expr {$res_x + 0.585}]
-set head_x2 [expr {$res_x + 6.275}]
-set drop_x [expr {($head_x1 + $head_x2) / 2}]
 rect metal1 [expr {$drop_x - 0.5}] [expr {$vdd_y + 0.5}] [expr {$drop_x + 0.5}] [expr {$res_y + 1.0}]
 set head_y [expr {$res_y + 3.64 + $degen_l}]
 via1 $drop_x $head_y v
