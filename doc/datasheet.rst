@@ -14,11 +14,11 @@ The calibration logic blep_cal sets the DAC code at power-up and on request by a
 successive-approximation search that counts the ring, divided by 32, over 4 us of the implant's 16
 MHz reference.
 
-The ring's reset transistors hold each stage at a known, fully unbalanced state while the ring
-is disabled, and every device that would oppose them is switched off, so the ring itself draws
+The ring's reset transistors hold each stage at a known, fully unbalanced state while the ring is
+disabled, and every device that would oppose them is switched off, so the ring itself draws
 nothing in the hold and every burst starts with the same carrier phase. The keep-alive on the
-starved rail, the bias network and the driver's restorers still draw 323 uA between bursts at
-typical and 450 to 687 uA at the other corners (tx bench, extracted core). The keep-alive holds
+starved rail, the bias network and the driver's restorers still draw 321 uA between bursts at
+typical and 449 to 630 uA at the other corners (tx bench, extracted core). The keep-alive holds
 the rail near its running voltage, and the first half period of a burst still runs 2.7 to 6.6 %
 long (block bench ring_burst.sp, schematic core at code 16).
 
@@ -262,15 +262,14 @@ cal falls at 39.8 us.
 5 Electrical characteristics
 ============================
 
-The following table gives the figures of the transmitter at the five corners after calibration. Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone
-of commit c8c975f (2026-12-22, this machine, on two cores), and the cal and tx figures equal to
-every printed digit those of `signoff sim` of the same benches on the tree of a677a61. The last column names the bench and
-the netlist: "extracted core" means the drawn core's extracted netlist (capacitance only) with the
-other blocks on their schematics. Energy is judged at typical only, and the other corners are
-given for information. The energy and the currents count the host's reference current, which the
-benches draw from the supply they measure. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm of
-series loss at every corner. A carrier shift is given only where a burst holds the 14 crossings it
-needs.
+The following table gives the figures of the transmitter at the five corners after calibration.
+Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone of commit
+eee2301 (2026-12-22, this machine). The last column names the bench and the netlist: "extracted
+core" means the drawn core's extracted netlist (capacitance only) with the other blocks on their
+schematics. Energy is judged at typical only, and the other corners are given for information. The
+energy and the currents count the host's reference current, which the benches draw from the supply
+they measure. The tank's coils are 2 x 0.23 nH with 2 x 0.578 ohm of series loss at every corner.
+A carrier shift is given only where a burst holds the 14 crossings it needs.
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +285,11 @@ needs.
      - Bench, netlist
    * - Carrier after calibration, GHz
      - 3.8 to 4.2
-     - 4.070
-     - 3.962
-     - 3.996
-     - 4.025
-     - 4.097
+     - 4.068
+     - 3.960
+     - 3.994
+     - 4.023
+     - 4.094
      - tx, extracted core
    * - Picked code
      - 
@@ -302,10 +301,10 @@ needs.
      - tx and cal, extracted core
    * - Lowest code frequency f(0), GHz
      - at most 3.7
-     - 3.077
+     - 3.076
      - 2.858
-     - 2.721
-     - 3.292
+     - 2.720
+     - 3.290
      - 3.613
      - cal, extracted core
    * - Highest code frequency f(31), GHz
@@ -318,16 +317,16 @@ needs.
      - cal, extracted core
    * - Largest code step
      - at most 2.5 %
-     - 2.32 %
+     - 2.34 %
      - 2.38 %
-     - 2.28 %
-     - 2.28 %
-     - 2.23 %
+     - 2.29 %
+     - 2.27 %
+     - 2.24 %
      - cal, extracted core
    * - Start-up to 90 % of amplitude, ns
      - at most 1.0
      - 0.509
-     - 0.622
+     - 0.621
      - 0.629
      - 0.406
      - 0.436
@@ -337,24 +336,24 @@ needs.
      - 161.5
      - 111.9
      - 126.8
-     - 212.7
-     - 185.9
+     - 212.9
+     - 186.2
      - tx, extracted core
    * - Correlation of '1' and '0' pulses
      - -1.0 to -0.9
-     - -0.9990
-     - -0.9973
+     - -0.9986
      - -0.9968
+     - -0.9950
      - -0.9998
-     - -0.9996
+     - -0.9995
      - tx, extracted core
    * - Energy per pulse at 50 Mpulse/s, pJ
      - at most 80 (tt)
      - 79.6
      - 67.9
      - 72.4
-     - 91.8
-     - 88.2
+     - 91.7
+     - 87.5
      - tx, extracted core
    * - Energy per pulse at 100 Mpulse/s, pJ (stretch)
      - at most 80 (tt)
@@ -370,7 +369,7 @@ needs.
      - 2.156
      - 2.264
      - 1.984
-     - 1.930
+     - 1.931
      - tx, extracted core
    * - Ring crossings in the shortest burst
      - 
@@ -382,19 +381,19 @@ needs.
      - tx, extracted core
    * - Carrier shift, six cycles one half period earlier
      - 
-     - 0.09 %
+     - 0.10 %
      - 
-     - 0.26 %
-     - -0.61 %
+     - 0.27 %
+     - -0.60 %
      - 
      - tx, extracted core
    * - Supply current between bursts, uA
      - 
-     - 323
-     - 461
-     - 450
-     - 497
-     - 687
+     - 321
+     - 459
+     - 449
+     - 495
+     - 630
      - tx, extracted core
    * - Disabled current at 70 C, uA (stretch)
      - at most 1
@@ -406,16 +405,16 @@ needs.
      - idle, extracted core
    * - Continuous frequency at the pick, 10 div periods, GHz
      - 
-     - 4.026
+     - 4.025
      - 3.996
      - 3.979
-     - 3.967
+     - 3.965
      - not measured
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
-     - 0.08 %
-     - 0.18 %
+     - 0.09 %
+     - 0.17 %
      - 0.25 %
      - 0.16 %
      - not measured
@@ -458,7 +457,7 @@ The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic, typ
 smallest step at 0.870 LSB. The disabled current, taken at 70 C with each corner's process and
 supply, now counts the host's reference current, which the reference diode's switch still sinks
 while en is low, so it reads 9.5 to 16.2 uA against the stretch goal of 1 uA. The energy per pulse
-at typical is 79.6 pJ, 0.5 % under the 80 pJ row. At fast_cold (91.8 pJ) and fast_hot (88.2 pJ) it
+at typical is 79.6 pJ, 0.5 % under the 80 pJ row. At fast_cold (91.7 pJ) and fast_hot (87.5 pJ) it
 is above 80 pJ, which the specification judges at typical only. The calibration logic has no
 unknown output after reset, in RTL and on the synthesised netlist (section 8).
 
@@ -478,7 +477,7 @@ within 10 dB of it.
 The following table gives the 64-pulse figures of the model (cal bench, model with parameters
 from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
 the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
-`signoff sim` of the cal and tx benches on the tree of commit a677a61.
+`signoff run` in `bash .ci/run` on commit eee2301.
 
 .. list-table::
    :header-rows: 1
@@ -499,50 +498,50 @@ the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudge
      - 5
    * - Centre of the -10 dB band, GHz
      - 3.7 to 4.3
-     - 4.014
-     - 3.939
+     - 4.013
+     - 3.938
      - 3.941
-     - 4.006
-     - 4.085
+     - 4.005
+     - 4.082
    * - -10 dB bandwidth, GHz
      - at least 0.5
      - 0.858
      - 0.855
-     - 0.801
+     - 0.802
      - 0.799
      - 0.839
    * - Lower -10 dB edge, GHz
      - at least 3.1
-     - 3.586
-     - 3.511
-     - 3.541
-     - 3.607
-     - 3.665
+     - 3.584
+     - 3.510
+     - 3.540
+     - 3.605
+     - 3.663
    * - Upper -10 dB edge, GHz
      - at most 10.6
-     - 4.443
+     - 4.442
      - 4.366
      - 4.342
-     - 4.406
-     - 4.504
+     - 4.404
+     - 4.502
    * - Model's burst carrier, GHz
      - 
-     - 4.014
+     - 4.013
      - 3.946
-     - 3.970
-     - 4.003
-     - 4.064
+     - 3.969
+     - 4.001
+     - 4.061
    * - -10 dB band of the tx bench's 8 bursts, GHz
      - 
      - 0.918
      - 0.996
-     - 1.103
+     - 1.101
      - 0.860
-     - 0.935
+     - 0.934
 
 The model picks the same code as the search on the transistor table at every corner. Its burst
 carrier lies 0.4 to 1.4 % below the transistors' (tx bench) at every corner. The transistor
-bursts' band is 7 to 38 % wider than the model's, because the driver's tails switch on with
+bursts' band is 7 to 37 % wider than the model's, because the driver's tails switch on with
 ring_en, before the ring's first crossing, and the step that enters the tank then is a
 precursor that the model does not carry. The 64-pulse spectrum at typical is shown below
 against the 3.1 to 10.6 GHz band.
@@ -866,11 +865,12 @@ met, not measured, or not built.
        window from 2.07 to 2.78 ns at typical, because the capacitor's ramp is about 0.7 ns of
        the window and the rest is gate delay, and the model's bandwidth stays at 0.616 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
-      * - Bench time
-     - CI takes 59 minutes and 102 CPU minutes on 2 cores (commit c8c975f) against the 30
-       minutes aimed at. cal took 4.4 to 5.3 CPU minutes a corner, tx 2.3 to 3.3 and core.toml's
-       bench 2.5 to 3.9, within 8, 6 and 4; in earlier runs where more simulations shared the
-       machine cal took up to 14 and tx up to 7.7 (README section 1).
+   * - Bench time
+     - CI takes 59 minutes and 102 CPU minutes on 2 cores (commit c8c975f) and 41 minutes and
+       100 CPU minutes on 8 (eee2301) against the 30 minutes aimed at. cal took 4.4 to 6.0 CPU
+       minutes a corner, tx 2.3 to 3.6 and core.toml's bench 2.3 to 3.9, within 8, 6 and 4; in
+       earlier runs where more simulations shared the machine cal took up to 14 and tx up to 7.7
+       (README section 1).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

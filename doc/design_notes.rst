@@ -1535,8 +1535,8 @@ DAC's array grows to 7 by 13 for the 85 units, and the rest of the core is drawn
 core measures 44601 um2 as signoff reads it, and signoff/core.toml passes DRC, LVS and
 range_high at the five corners.
 
-The following table gives the extracted core's figures (signoff run of signoff/core.toml, all 32
-codes, route estimate in the bench), with the exponent taken between codes 0 and 1, between 30
+The following table gives the extracted core's figures (signoff run of signoff/core.toml in
+`bash .ci/run` on a fresh clone of commit eee2301, all 32 codes, route estimate in the bench), with the exponent taken between codes 0 and 1, between 30
 and 31 and over the range, and R against 1.04 x (4.3/3.7) x S, where S is 1.324 at code 0 (1.306 at
 code 16, 1.280 at code 31).
 
@@ -1604,16 +1604,15 @@ code 16, 1.280 at code 31).
      - 1.558
      - 0.974
 
-Both ends keep their 2 % to spare: f(0) is at most 3.612 GHz (fast_hot, 2.4 % under 3.7 GHz) and
+Both ends keep their 2 % to spare: f(0) is at most 3.611 GHz (fast_hot, 2.4 % under 3.7 GHz) and
 f(31) at least 4.398 GHz (slow_cold, 2.3 % over 4.3 GHz), so the top is met by 0.2 % over the
 4.39 GHz aimed at. The largest step is 2.38 %. R is below the gate of the architecture at slow_hot
-and fast_hot by 2.6 %: that gate asks every corner for the R that the two ends need, and the
-two ends are met because the corners with the lowest R are not the ones that bound the range.
-The unstarved ring with the extracted wiring and the route runs 5.324 GHz at slow_cold and
-5.334 GHz at slow_hot (ring_table.sp with CORE=extracted), against the 5.27 GHz asked, and
-the extracted netlist has no named source nodes, so the sources' headroom is known only on the
-schematic (section 11.3).
-
+and fast_hot by 2.6 %: that gate asks every corner for the R that the two ends need, and the two
+ends are met because the corners with the lowest R are not the ones that bound the range. The
+unstarved ring with the extracted wiring and the route runs 5.324 GHz at slow_cold and 5.334 GHz
+at slow_hot (ring_table.sp with CORE=extracted, on the layout of a677a61), against the 5.27 GHz
+asked. The extracted netlist has no named source nodes, so the sources' headroom is known only
+on the schematic (section 11.3).
 
 11.5 Crossings and mismatch of the drawn core
 ---------------------------------------------

@@ -1,5 +1,5 @@
 * ==============================================================================
-* ring_table.sp : ring speed, rail and source headroom at four points
+* ring_table.sp : ring speed, rail and source headroom at six points
 * ==============================================================================
 
 .include benches/core_fixture.spice
