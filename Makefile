@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := ring dac window glue driver shaper prescaler
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch core-sweeps records clean
+.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch core-sweeps prescaler-codes records clean
 
 all: netlist rtl layout
 
@@ -128,6 +128,12 @@ mismatch: netlist rtl
 core-sweeps: layout
 	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold --samples 0 --out build/signoff/core_crossings -j 3
 	signoff sim sweeps/core_sweeps.toml core --corner slow_cold,fast_hot --samples 10 --out build/signoff/core_mismatch -j 6
+
+# division at every code of blep_tx in calibration mode (cal bench, extracted
+# core) at the three crossings, and with 10 fixed-seed mismatch samples at fast_hot
+prescaler-codes: netlist rtl layout
+	signoff sim sweeps/prescaler_codes.toml cal --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold --samples 0 --out build/signoff/prescaler_crossings -j 3
+	signoff sim sweeps/prescaler_codes.toml cal --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
 
 # the model's 1024-pulse record, spectrum and calibration at each corner, from
 # the parameters that the cal bench of a sign-off run wrote

@@ -10,6 +10,13 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from scripts import measure                # noqa: E402
+from scripts.waveform import read_wrdata   # noqa: E402
+
+RATIO = 32
+SETTLE_NS = 2.5
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -89,11 +96,13 @@ def points(text):
 # Code sweep and search
 # ------------------------------------------------------------------------------
 
-def sweep(settings, codes=range(32), name="sweep", first_stop_ns=6.0):
-    """Continuous ring frequency in GHz at each code asked, blep_tx in calibration mode,
-    and the time in ns of the last crossing that each code's figure used."""
+def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
+    """Each code asked, blep_tx in calibration mode: the continuous ring frequency, the
+    frequency that blep_cal counts (RATIO x div's), the ring cycles in div's first whole
+    period once the ring has settled, and where the next code's run may stop."""
     codes = list(codes)
-    deck = write_deck(settings, "sweep.sp", name, {"first_stop": "%.4gn" % first_stop_ns})
+    deck = write_deck(settings, "sweep.sp", name, {"first_stop": "%.4gn" % first_stop_ns,
+                                                      "settle_time": "%gn" % SETTLE_NS})
     with open(deck) as source:
         text = source.read()
     loop = re.compile(r"^foreach k [\d ]+$", re.M)
@@ -102,23 +111,49 @@ def sweep(settings, codes=range(32), name="sweep", first_stop_ns=6.0):
     with open(deck, "w") as out:
         out.write(loop.sub("foreach k " + " ".join(str(code) for code in codes), text))
 
-    table, last = {}, {}
+    vdd = float(settings["vdd"])
+    result = {}
     for row in points(run_ngspice(settings, deck)):
+        code = int(row["code"])
         frequency = row.get("f_ghz")
         if frequency is None or not math.isfinite(frequency) or frequency <= 0:
-            raise BenchError("code %s has no frequency" % row.get("code"))
-        table[int(row["code"])] = frequency
-        last[int(row["code"])] = row.get("last_ns", math.nan)
-    if sorted(table) != sorted(codes):
-        raise BenchError("sweep gave codes %s, asked %s" % (sorted(table), sorted(codes)))
-    return table, last
+            raise BenchError("code %d has no frequency" % code)
+        wave = read_wrdata(os.path.join(settings["dir"], "sweep_code%d.txt" % code))
+        try:
+            halves, edges = measure.div_periods(wave.time, wave["v(xtx.p1)"], wave["v(xtx.n1)"],
+                                                wave["v(div)"], vdd / 2, SETTLE_NS * 1e-9, "both")
+        except measure.MeasureError as error:
+            raise BenchError("code %d: %s" % (code, error))
+
+        # The first whole div period after the ring settled, from one edge to the next of the
+        # same direction, since div's rising and falling edges come through different delays
+        period = [round(halves[0] + halves[1], 2)] if len(halves) >= 2 else []
+
+        # The frequency that blep_cal would count, over the whole div periods in the run
+        whole = max(len(edges) - 1, 0) // 2
+        if whole:
+            counted = RATIO * whole / (edges[2 * whole] - edges[0]) / 1e9
+        elif len(edges) == 2:
+            counted = RATIO / 2 / (edges[1] - edges[0]) / 1e9
+        else:
+            counted = 0.0
+        result[code] = {"f_ghz": frequency, "counted_ghz": counted, "period": period,
+                        "stop_ns": row.get("stop_ns", math.nan)}
+    if sorted(result) != sorted(codes):
+        raise BenchError("sweep gave codes %s, asked %s" % (sorted(result), sorted(codes)))
+    return result
 
 
-def write_table(settings, table, name="table.txt"):
+def divides(entry):
+    """True where div's first whole period after the ring settled held RATIO ring cycles."""
+    return len(entry["period"]) == 1 and abs(entry["period"][0] - RATIO) < 0.5
+
+
+def write_table(settings, table, name="table.txt", what="continuous ring frequency"):
     """Table file for the search; codes not measured read 0 GHz."""
     path = os.path.join(settings["dir"], name)
     with open(path, "w") as out:
-        out.write("# code  f_ghz (blep_tx in calibration mode, %s)\n" % settings["corner"])
+        out.write("# code  f_ghz (%s, blep_tx in calibration mode, %s)\n" % (what, settings["corner"]))
         for code in range(32):
             out.write("%2d %.5f\n" % (code, table.get(code, 0.0)))
     return path
@@ -130,35 +165,35 @@ def largest_step_pct(frequencies):
 
 
 def pick_code(table_path):
-    """blep_cal's search on a table: the picked code and the codes it counted, in order."""
+    """blep_cal's search on a table: the picked code, the codes it counted in order, and cal_ok."""
     done = subprocess.run(["bash", os.path.join(ROOT, "tb", "pick_code.sh"), table_path],
                           cwd=ROOT, capture_output=True, text=True)
     found = re.search(r"^code = (\d+)$", done.stdout, re.M)
+    ok = re.search(r"^cal_ok = ([01])$", done.stdout, re.M)
     visits = [int(code) for code in re.findall(r"^visit = (\d+)$", done.stdout, re.M)]
-    if done.returncode != 0 or not found or not visits:
+    if done.returncode != 0 or not found or not ok or not visits:
         raise BenchError("search failed: %s" % (done.stderr.strip() or done.stdout.strip()))
-    return int(found.group(1)), visits
+    return int(found.group(1)), visits, int(ok.group(1))
 
 
 def search(settings):
-    """The search on transistor-measured codes, measuring only the codes that it counts.
+    """The search on what blep_cal counts, measuring only the codes that it visits.
 
     Each pass runs the search on the codes measured so far and measures the first code it
-    counts that has no figure yet, since every decision before that one rests on
-    measured figures. The pick is final when the search counts no unmeasured code."""
-    table, last = {}, {}
+    visits that has no figure yet, since every decision before that one rests on
+    measured figures. The pick is final when the search visits no unmeasured code."""
+    measured = {}
     for _ in range(33):
-        code, visits = pick_code(write_table(settings, table))
-        missing = [visit for visit in visits if visit not in table]
+        counted = {code: entry["counted_ghz"] for code, entry in measured.items()}
+        code, visits, cal_ok = pick_code(write_table(settings, counted, what="32 x div frequency"))
+        missing = [visit for visit in visits if visit not in measured]
         if not missing:
-            return code, table
+            return code, cal_ok, measured
 
-        # A higher code runs faster, so it crosses before the nearest code below it did
-        below = [key for key in last if key < missing[0] and math.isfinite(last[key])]
-        stop = last[max(below)] + 0.2 if below else 6.0
-        measured, ends = sweep(settings, [missing[0]], "code%02d" % missing[0], stop)
-        table.update(measured)
-        last.update(ends)
+        # A higher code runs faster, so its div edges come before the nearest code's below
+        below = [key for key in measured if key < missing[0] and math.isfinite(measured[key]["stop_ns"])]
+        stop = measured[max(below)]["stop_ns"] if below else 20.0
+        measured.update(sweep(settings, [missing[0]], "code%02d" % missing[0], stop))
     raise BenchError("search did not settle on measured codes")
 
 

@@ -11,13 +11,12 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benchlib import (ROOT, BenchError, corner, cpu_minutes, figure, largest_step_pct, pick_code,
-                      points, run_ngspice, sweep, write_deck, write_table)
+from benchlib import (RATIO, ROOT, BenchError, corner, cpu_minutes, divides, figure, largest_step_pct,
+                      pick_code, points, run_ngspice, sweep, write_deck, write_table)
 from scripts import measure
 from scripts.waveform import read_wrdata
 
 PERIODS     = 10
-RATIO       = 32
 START_HALFS = 8
 SETTLE      = 2e-9
 LOAD_OHM    = 50.0
@@ -222,17 +221,23 @@ def spectrum(record):
 def main():
     settings = corner()
 
-    # sweep and search
-    table, _ = timed("sweep", sweep, settings)
+    # sweep, then the search on what blep_cal counts
+    swept = timed("sweep", sweep, settings)
+    table = {code: swept[code]["f_ghz"] for code in range(32)}
+    counted = {code: swept[code]["counted_ghz"] for code in range(32)}
+    for code in range(32):
+        print("code %2d  %.4f GHz  counted %.4f GHz  ring cycles in a div period %s"
+              % (code, table[code], counted[code], swept[code]["period"]))
     frequencies = [table[code] for code in range(32)]
-    for code, frequency in enumerate(frequencies):
-        print("code %2d  %.4f GHz" % (code, frequency))
 
     figure("f_min_ghz", min(frequencies))
     figure("f_max_ghz", max(frequencies))
     figure("step_max_pct", largest_step_pct(frequencies))
-    code = pick_code(write_table(settings, table))[0]
+    figure("div_miscount_codes", sum(1 for code in range(32) if not divides(swept[code])), 3)
+    write_table(settings, table)
+    code, _, cal_ok = pick_code(write_table(settings, counted, "counted.txt", "32 x div frequency"))
     figure("code", code, 3)
+    figure("search_cal_ok", cal_ok, 3)
 
     # transistor runs for the model
     search_freq, start = timed("periods", periods, settings, code, table[code], "periods%02d" % code)

@@ -1,7 +1,8 @@
 * sweep.sp : blep_tx in calibration mode, every code
 * ==============================================================================
 
-.param first_stop=6n
+.param first_stop=20n
+.param settle_time=2.5n
 
 * ------------------------------------------------------------------------------
 * Supply, reference and loads
@@ -31,22 +32,31 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 + en cal sym data code0 code1 code2 code3 code4 vsup 0 bench_pins
 
 * ------------------------------------------------------------------------------
-* Sweep: code bits set on the sources, ring frequency over 8 cycles once started
+* Sweep: code bits set on the sources, ring frequency over 8 cycles once
+* started, then div's first three edges once the ring has settled
 * ------------------------------------------------------------------------------
 * rshunt puts 10 Gohm from every node to ground (0.2 nA at most), so the
 * operating point of the held ring converges in a few hundred iterations.
 * trtol=15 halves the time steps; at code 0 it moved the frequency by 0.004 %.
-* Each run stops 0.2 ns after the 24th crossing of the code before, since the
-* next code runs faster. The time step is capped at 5 ps, so where a run stops
-* does not move its crossings. A code with fewer than 25 sign changes of
-* p2 - n2 by then is run again to the full 6 ns.
+* div is read from settle_time, 2.2 ns after the ring starts, so that a cycle missed
+* while the ring's swing still grows does not count against the steady ratio.
+* Each run stops 0.3 ns after the third such div edge of the code before,
+* since the next code runs faster. The time step is capped at 5 ps, so where a
+* run stops does not move its crossings. A code without three div edges by
+* then is run again to the full 30 ns; one without them even then gives its
+* whole run to the next code.
 .csparam first_stop = {first_stop}
+.csparam vhalf = {vdd/2}
+.csparam settle = {settle_time}
 .options klu rshunt=1e10 trtol=15
 .control
 set num_threads=1
-save v(xtx.p2) v(xtx.n2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+save v(xtx.p2) v(xtx.n2) v(xtx.p1) v(xtx.n1) v(div)
 let supply = @vsup[dc]
-let full = 6e-9
+let full = 30e-9
 let stop = first_stop
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let level = supply * (1 - ($k - 2 * floor($k / 2)))
@@ -60,12 +70,21 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let level = supply * (1 - (floor($k / 16) - 2 * floor($k / 32)))
   alter vc4 dc = $&level
   tran 5p $&stop
-  let above = v(xtx.p2) gt v(xtx.n2)
+  let above = v(div) gt vhalf
   let samples = length(above)
-  let changes = mean(abs(above[1,samples-1] - above[0,samples-2])) * (samples - 1)
-  if changes < 25 and stop < full
+  let settled = time[1,samples-1] gt settle
+  let edges = mean(abs(above[1,samples-1] - above[0,samples-2]) * settled) * (samples - 1)
+  if edges < 3 and stop < full
     destroy all
     tran 5p $&full
+    let above = v(div) gt vhalf
+    let samples = length(above)
+    let settled = time[1,samples-1] gt settle
+    let edges = mean(abs(above[1,samples-1] - above[0,samples-2]) * settled) * (samples - 1)
+  end
+  let third = -1
+  if edges > 2.5
+    meas tran third when v(div)=$&vhalf cross=3 from=$&settle
   end
   let first = -1
   let last = -1
@@ -76,9 +95,14 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     quit 1
   end
   let f_ghz = 8/(last-first)/1e9
-  let last_ns = last*1e9
-  echo "point code = $k f_ghz = $&f_ghz last_ns = $&last_ns"
-  let stop = last + 0.2e-9
+  wrdata sweep_code{$k}.txt v(xtx.p1) v(xtx.n1) v(div)
+  if third > 0
+    let stop = third + 0.3e-9
+  else
+    let stop = full
+  end
+  let stop_ns = stop*1e9
+  echo "point code = $k f_ghz = $&f_ghz stop_ns = $&stop_ns"
   destroy all
 end
 .endc

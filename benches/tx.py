@@ -92,7 +92,7 @@ def division_errors(wave, vdd):
         print("division: %d div edges after 5 ns" % len(div_edges))
         return 1
     counts = [int(np.sum((ring_edges >= a) & (ring_edges < b))) for a, b in zip(div_edges, div_edges[1:])]
-    print("division: ring cycles per div period %s" % counts)
+    print("division: ring cycles in a div period %s" % counts)
     return 0 if all(count == 32 for count in counts) else 1
 
 
@@ -167,9 +167,11 @@ def main():
     settings = corner()
     typical = settings["corner"] == "tt"
 
-    code, table = search(settings)
-    print("search: counted %s, code %d"
-          % (", ".join("%d at %.4f GHz" % (key, table[key]) for key in sorted(table)), code))
+    code, cal_ok, measured = search(settings)
+    for key in sorted(measured):
+        print("search: code %2d  counted %.4f GHz  ring %.4f GHz  ring cycles in a div period %s"
+              % (key, measured[key]["counted_ghz"], measured[key]["f_ghz"], measured[key]["period"]))
+    print("search: code %d, cal_ok %d" % (code, cal_ok))
 
     # The 100 Mpulse/s symbols run at typical only
     span = "250n" if typical else "170n"
@@ -178,6 +180,7 @@ def main():
 
     analyse(settings, typical)
     figure("code", code, 3)
+    figure("cal_ok", cal_ok, 3)
     figure("cpu_min", cpu_minutes(), 3)
 
 

@@ -348,6 +348,23 @@ scaled to raise the ring above f(31)); each failure is also in section 8.
    4.3 GHz limit. With input inverters of 1.2/1.44 um the ring runs 0.5 % faster (4.326 GHz,
    cal, extracted core, slow_cold) and the prescaler still divides at 1.1 x f(31); stronger
    q1 pull-downs (1.68/1.26 um) made stage 1 miscount at slow_cold and were not taken.
+5. Item 4's input inverters tripped near 0.9 V at ff and 1.9 V, the height of p1's peaks over
+   codes 0 to 5 there, so the toggle missed peaks and codes 0 to 5 divided by 33 to 66 at
+   fast_cold and fast_hot (section 8, "Prescaler miscounts at the lowest codes at the fast
+   corners"). Runs of blep_tx in calibration mode at one code for 40 ns (extracted core, the
+   sweep's fixture, reference scaled for the raised points) compared input sizings. Each of
+   p 0.6 with n 2.04 um, p 0.84 with n 1.8 um, p 1.0 with n 1.6 um and p 1.1 with n 1.6 um
+   divided at code 0 at fast_hot (p 1.0 um alone did not), and each miscounted at slow_cold
+   where item 4 divides: the first at f(31) itself (4.39 GHz), the second at 4.83 GHz and the
+   other two at 4.79 GHz, while 1.1 x f(31) is 4.82 GHz there. A C-element toggle (series set
+   and reset devices) loaded ck0, stopped at slow_cold and miscounted at fast_hot, and keepers
+   of 0.5 um length miscounted at both. In the p 1.0 and p 1.1 um cases the toggle and ckb
+   still switched fully at slow_cold; what moved was ckb's duty, high for 47 % of the cycle with
+   item 4 and 50 % with the lower trip, which shortens the low phase in which a1 and b1
+   precharge, and q1 then stalled near 1 V. The final sizing keeps p 1.1 and n 1.6 um (2.7 um
+   of gate on p1, 2.64 um before) and shortens ckb's high phase to 44 % with a 2.5 um PMOS in
+   the ckb inverter (3.0 um before). With the 50 % duty, wider a1 pull-ups, a smaller q1 buffer
+   or a 2.0 um q1 pull-up did not restore division at slow_cold.
 
 The following table gives the final prescaler's figures. prescaler_ring.sp runs the schematic
 core with the driver and the prescaler at code 0, at code 31 and at code 31 with the reference
@@ -819,13 +836,16 @@ Burst carrier not resolved by the tx bench's time step
   Fix: a 10 ps cap with trtol=15, which reads 0.3 % below the 5 ps run at a quarter less CPU time
   than before (section 10).
 
-Prescaler miscounts at the lowest codes at fast_hot
-  Cause: not traced. With ff devices at 1.9 V and 70 C, div counts 21 to 35 ring cycles between
-  its edges at code 1 (3.99 GHz) where 16 are due (cal bench, 10-period run); the prescaler's
-  nodes were not plotted there. An earlier prescaler failed in the same way at code 0 at
-  fast_cold, where p1 rose in narrow peaks. The tx bench's search measures its codes on the
-  ring itself and checks division only at code 31, so only the cal bench sees this.
-  Fix: none yet. model_agreement is not measured at fast_hot and stands in signoff/pending.
+Prescaler miscounts at the lowest codes at the fast corners
+  Cause: at ff and 1.9 V the input inverters (p 1.2, low-Vt n 1.44 um) tripped near the 0.90 to
+  0.96 V that p1 peaks at over codes 0 to 5, so ck0 and cd0 fell only to about 0.6 V and the
+  toggle missed peaks. The cal bench's sweep (extracted core) counted 33 to 49 ring cycles a div
+  period at fast_cold and 37 to 66 at fast_hot over those codes, with fewer than three div edges
+  in 30 ns at codes 0 and 1 there, and blep_cal's search on div's count ended at fast_hot on
+  code 6 (count 512) with cal_ok low. The tx bench's search had measured
+  the ring itself, and division was checked only at code 31.
+  Fix: input inverters of p 1.1 and n 1.6 um and a 2.5 um PMOS in the ckb inverter (section 6),
+  and both benches now search on what blep_cal counts and count div at every code.
 
 Shared reference diode resized
   Cause: the DAC's unit current was first set by widening the 10 uA reference diode from 3.4 to

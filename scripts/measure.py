@@ -64,6 +64,26 @@ def crossings(t, x, level=0.0, direction="both"):
     return t[i] + (t[i + 1] - t[i]) * s[i] / (s[i] - s[i + 1])
 
 
+def div_periods(t, vp, vn, div, level, t_start=None, direction="rise"):
+    """Ring cycles between successive div edges of the direction asked, from the first such
+    edge after t_start, and those edges. Each span is divided by the mean period of the rising
+    crossings of vp - vn inside it, so a ring edge that lines up with a div edge is not
+    counted twice or missed."""
+    t, (vp, vn, div) = _arrays(t, vp, vn, div)
+    edges = crossings(t, div, level, direction)
+    if t_start is not None:
+        edges = edges[edges >= t_start]
+    ring = crossings(t, vp - vn, 0.0, "rise")
+    cycles = []
+    for start, end in zip(edges, edges[1:]):
+        inside = ring[(ring >= start) & (ring < end)]
+        if len(inside) < 2:
+            cycles.append(0.0)
+            continue
+        cycles.append(float((end - start) * (len(inside) - 1) / (inside[-1] - inside[0])))
+    return cycles, edges
+
+
 def carrier_ghz(t, vp, vn, t_stop, t_start=None):
     times = _last_crossings(t, vp, vn, t_stop, 13, t_start)
     return float(6.0 / (times[-1] - times[0]) / 1e9)

@@ -73,11 +73,13 @@ vvp -n "$work/pick.vvp" "+table=$work/table.txt" > "$work/pick.log" 2>&1 \
 
 code=$(sed -n 's/^code = \([0-9]\+\)$/\1/p' "$work/pick.log")
 count=$(sed -n 's/^count = \([0-9]\+\)$/\1/p' "$work/pick.log")
-if [ -z "$code" ] || [ -z "$count" ]; then
+ok=$(sed -n 's/^cal_ok = \([01]\)$/\1/p' "$work/pick.log")
+if [ -z "$code" ] || [ -z "$count" ] || [ -z "$ok" ]; then
     cat "$work/pick.log" >&2
-    fail "simulation gave no code or count"
+    fail "simulation gave no code, count or cal_ok"
 fi
 
 grep '^visit = ' "$work/pick.log" || fail "simulation counted no code"
 echo "code = $code"
 echo "count = $count"
+echo "cal_ok = $ok"

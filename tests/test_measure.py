@@ -138,6 +138,84 @@ def test_crossing_direction():
 
 
 # ------------------------------------------------------------------------------
+# Division
+# ------------------------------------------------------------------------------
+
+def divided(freq, ratio, stop=40e-9, step=2e-12, delay=0.3e-9):
+    t = np.arange(0, stop, step)
+    vp = 0.5 + 0.45 * np.sin(2 * np.pi * freq * t)
+    vn = 1.0 - vp
+    div = np.where(np.sin(2 * np.pi * freq / ratio * (t - delay)) > 0, 1.8, 0.0)
+    return t, vp, vn, div
+
+
+def test_div_periods_known_ratio():
+    t, vp, vn, div = divided(4e9, 32)
+    counts, edges = measure.div_periods(t, vp, vn, div, 0.9)
+    assert np.allclose(counts, [32, 32, 32, 32], atol=0.01)
+    assert np.allclose(np.diff(edges), 8e-9, rtol=1e-3)
+
+
+def test_div_periods_ring_edge_on_div_edge():
+    # div edges exactly on ring crossings, where a plain count reads 31 or 33
+    t, vp, vn, div = divided(4e9, 32, delay=0.0)
+    counts, _ = measure.div_periods(t, vp, vn, div, 0.9)
+    assert np.allclose(counts, 32, atol=0.01)
+
+
+def test_div_periods_half_periods():
+    t, vp, vn, div = divided(4e9, 32)
+    counts, edges = measure.div_periods(t, vp, vn, div, 0.9, direction="both")
+    assert np.allclose(counts, 16, atol=0.01) and len(counts) == 9
+    assert np.allclose(np.diff(edges), 4e-9, rtol=1e-3)
+    fails(lambda: measure.div_periods(t, vp, vn, div, 0.9, direction="up"), "direction")
+
+
+def test_div_periods_factor_of_two():
+    t, vp, vn, div = divided(4e9, 64)
+    assert np.allclose(measure.div_periods(t, vp, vn, div, 0.9)[0], [64, 64], atol=0.01)
+    t, vp, vn, div = divided(4e9, 16)
+    assert np.allclose(measure.div_periods(t, vp, vn, div, 0.9)[0], 16, atol=0.01)
+
+
+def test_div_periods_swapped_ring_same_count():
+    t, vp, vn, div = divided(5e9, 32)
+    assert np.allclose(measure.div_periods(t, vn, vp, div, 0.9)[0], measure.div_periods(t, vp, vn, div, 0.9)[0], atol=0.01)
+
+
+def test_div_periods_uneven_division():
+    t, vp, vn, _ = divided(4e9, 32)
+    edges = np.array([2.1, 10.1, 19.1, 27.1]) * 1e-9
+    div = np.zeros_like(t)
+    for edge in edges:
+        div[(t >= edge) & (t < edge + 2e-9)] = 1.8
+    assert np.allclose(measure.div_periods(t, vp, vn, div, 0.9)[0], [32, 36, 32], atol=0.01)
+
+
+def test_div_periods_from_start():
+    t, vp, vn, _ = divided(4e9, 32)
+    edges = np.array([1.1, 8.1, 16.1, 24.1]) * 1e-9
+    div = np.zeros_like(t)
+    for edge in edges:
+        div[(t >= edge) & (t < edge + 2e-9)] = 1.8
+    assert np.allclose(measure.div_periods(t, vp, vn, div, 0.9)[0], [28, 32, 32], atol=0.01)
+    counts, found = measure.div_periods(t, vp, vn, div, 0.9, t_start=2.5e-9)
+    assert np.allclose(counts, [32, 32], atol=0.01) and np.isclose(found[0], 8.1e-9, atol=1e-11)
+
+
+def test_div_periods_no_edge():
+    t, vp, vn, _ = divided(4e9, 32)
+    counts, edges = measure.div_periods(t, vp, vn, np.zeros_like(t), 0.9)
+    assert counts == [] and len(edges) == 0
+
+
+def test_div_periods_garbled():
+    t, vp, vn, div = divided(4e9, 32)
+    fails(lambda: measure.div_periods(t, vp, vn, div[:-5], 0.9), "samples")
+    fails(lambda: measure.div_periods(t[::-1], vp, vn, div, 0.9), "increase")
+
+
+# ------------------------------------------------------------------------------
 # Settling and peak
 # ------------------------------------------------------------------------------
 
