@@ -263,8 +263,8 @@ cal falls at 39.8 us.
 ============================
 
 The following table gives the figures of the transmitter at the five corners after calibration.
-Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone of commit
-eee2301 (2026-12-22, this machine). The last column names the bench and the netlist: "extracted
+Each comes from `signoff sim signoff/blep.toml cal tx idle` at the five corners on commit 0ee3b5b
+(2026-12-22, this machine). The last column names the bench and the netlist: "extracted
 core" means the drawn core's extracted netlist (capacitance only) with the other blocks on their
 schematics. Energy is judged at typical only, and the other corners are given for information. The
 energy and the currents count the host's reference current, which the benches draw from the supply
@@ -285,79 +285,95 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - Bench, netlist
    * - Carrier after calibration, GHz
      - 3.8 to 4.2
-     - 4.068
-     - 3.960
-     - 3.994
-     - 4.023
-     - 4.094
+     - 4.062
+     - 3.959
+     - 3.991
+     - 4.091
+     - 4.087
      - tx, extracted core
    * - Picked code
      - 
      - 13
      - 19
      - 21
-     - 9
+     - 10
      - 5
      - tx and cal, extracted core
+   * - cal_ok at the end of the search
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - tx and cal, extracted core
+   * - Codes whose div period is not 32 ring cycles
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - cal, extracted core
    * - Lowest code frequency f(0), GHz
      - at most 3.7
-     - 3.076
-     - 2.858
-     - 2.720
-     - 3.290
-     - 3.613
+     - 3.069
+     - 2.851
+     - 2.715
+     - 3.285
+     - 3.607
      - cal, extracted core
    * - Highest code frequency f(31), GHz
      - at least 4.3
-     - 5.094
-     - 4.447
-     - 4.382
-     - 5.625
-     - 5.620
+     - 5.091
+     - 4.445
+     - 4.378
+     - 5.619
+     - 5.618
      - cal, extracted core
    * - Largest code step
      - at most 2.5 %
-     - 2.34 %
-     - 2.38 %
-     - 2.29 %
+     - 2.32 %
+     - 2.39 %
+     - 2.28 %
      - 2.27 %
      - 2.24 %
      - cal, extracted core
    * - Start-up to 90 % of amplitude, ns
      - at most 1.0
-     - 0.509
+     - 0.510
      - 0.621
      - 0.629
-     - 0.406
+     - 0.405
      - 0.436
      - tx, extracted core
    * - Peak into 50 ohm, mV
      - at least 100
-     - 161.5
-     - 111.9
-     - 126.8
-     - 212.9
-     - 186.2
+     - 161.8
+     - 112.0
+     - 127.2
+     - 213.8
+     - 186.0
      - tx, extracted core
    * - Correlation of '1' and '0' pulses
      - -1.0 to -0.9
-     - -0.9986
-     - -0.9968
-     - -0.9950
+     - -0.9841
+     - -0.9973
+     - -0.9957
      - -0.9998
-     - -0.9995
+     - -0.9997
      - tx, extracted core
    * - Energy per pulse at 50 Mpulse/s, pJ
      - at most 80 (tt)
-     - 79.6
-     - 67.9
-     - 72.4
-     - 91.7
-     - 87.5
+     - 79.7
+     - 68.0
+     - 72.5
+     - 92.0
+     - 88.9
      - tx, extracted core
    * - Energy per pulse at 100 Mpulse/s, pJ (stretch)
      - at most 80 (tt)
-     - 72.2
+     - 72.3
      - 
      - 
      - 
@@ -369,7 +385,7 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 2.156
      - 2.264
      - 1.984
-     - 1.931
+     - 1.930
      - tx, extracted core
    * - Ring crossings in the shortest burst
      - 
@@ -381,19 +397,19 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - tx, extracted core
    * - Carrier shift, six cycles one half period earlier
      - 
-     - 0.10 %
+     - 0.17 %
      - 
-     - 0.27 %
-     - -0.60 %
+     - 0.26 %
+     - -0.52 %
      - 
      - tx, extracted core
    * - Supply current between bursts, uA
      - 
      - 321
-     - 459
-     - 449
-     - 495
-     - 630
+     - 460
+     - 457
+     - 499
+     - 574
      - tx, extracted core
    * - Disabled current at 70 C, uA (stretch)
      - at most 1
@@ -403,25 +419,25 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 16.2
      - 16.2
      - idle, extracted core
-   * - Continuous frequency at the pick, 10 div periods, GHz
+   * - Continuous frequency at the model's pick, 10 div periods, GHz
      - 
-     - 4.025
-     - 3.996
-     - 3.979
-     - 3.965
-     - not measured
+     - 4.022
+     - 4.001
+     - 4.031
+     - 4.028
+     - 4.000
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
      - 0.09 %
-     - 0.17 %
-     - 0.25 %
      - 0.16 %
-     - not measured
+     - 0.22 %
+     - 0.14 %
+     - 0.36 %
      - cal, model and extracted core
    * - Driver tail current, mA
      - 
-     - 6.79
+     - 6.80
      - 5.68
      - 5.94
      - 7.38
@@ -436,9 +452,16 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 3.12
      - cal, schematic
 
+Both benches run blep_cal's search on the frequency that it counts, 32 times div's frequency,
+measured on blep_tx at each code that the search visits. The cal bench runs every code until
+div's third edge after the ring has settled and counts the ring cycles in div's first whole
+period there. It is 32 at every code at every corner, and the frequency that blep_cal counts
+lies from 0.26 % under to 0.12 % over the continuous frequency, which is taken over the ring's
+first cycles.
+
 The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
-corner covers 3.7 to 4.3 GHz: f(0) is at most 3.613 GHz (fast_hot, 2.4 % to spare) and f(31) at
-least 4.382 GHz (slow_cold, 1.9 % to spare). The DAC's PMOS diode is degenerated by a poly
+corner covers 3.7 to 4.3 GHz: f(0) is at most 3.607 GHz (fast_hot, 2.5 % to spare) and f(31) at
+least 4.378 GHz (slow_cold, 1.8 % to spare). The DAC's PMOS diode is degenerated by a poly
 resistor, so the table bends upwards and its temperature and corner spread is smaller than the
 second cut's (section 9).
 
@@ -457,7 +480,7 @@ The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic, typ
 smallest step at 0.870 LSB. The disabled current, taken at 70 C with each corner's process and
 supply, now counts the host's reference current, which the reference diode's switch still sinks
 while en is low, so it reads 9.5 to 16.2 uA against the stretch goal of 1 uA. The energy per pulse
-at typical is 79.6 pJ, 0.5 % under the 80 pJ row. At fast_cold (91.7 pJ) and fast_hot (87.5 pJ) it
+at typical is 79.7 pJ, 0.4 % under the 80 pJ row. At fast_cold (92.0 pJ) and fast_hot (88.9 pJ) it
 is above 80 pJ, which the specification judges at typical only. The calibration logic has no
 unknown output after reset, in RTL and on the synthesised netlist (section 8).
 
@@ -477,7 +500,7 @@ within 10 dB of it.
 The following table gives the 64-pulse figures of the model (cal bench, model with parameters
 from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
 the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
-`signoff run` in `bash .ci/run` on commit eee2301.
+`signoff sim` at the five corners on commit 0ee3b5b.
 
 .. list-table::
    :header-rows: 1
@@ -493,54 +516,57 @@ the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudge
      - 
      - 13
      - 19
-     - 21
-     - 9
+     - 22
+     - 10
      - 5
    * - Centre of the -10 dB band, GHz
      - 3.7 to 4.3
-     - 4.013
-     - 3.938
-     - 3.941
-     - 4.005
-     - 4.082
+     - 4.008
+     - 3.936
+     - 3.984
+     - 4.067
+     - 4.076
    * - -10 dB bandwidth, GHz
      - at least 0.5
-     - 0.858
-     - 0.855
-     - 0.802
+     - 0.857
+     - 0.856
      - 0.799
+     - 0.802
      - 0.839
    * - Lower -10 dB edge, GHz
      - at least 3.1
-     - 3.584
-     - 3.510
-     - 3.540
-     - 3.605
-     - 3.663
+     - 3.580
+     - 3.508
+     - 3.585
+     - 3.666
+     - 3.657
    * - Upper -10 dB edge, GHz
      - at most 10.6
-     - 4.442
-     - 4.366
-     - 4.342
-     - 4.404
-     - 4.502
+     - 4.437
+     - 4.364
+     - 4.384
+     - 4.469
+     - 4.496
    * - Model's burst carrier, GHz
      - 
-     - 4.013
-     - 3.946
-     - 3.969
-     - 4.001
-     - 4.061
+     - 4.007
+     - 3.944
+     - 4.012
+     - 4.053
+     - 4.055
    * - -10 dB band of the tx bench's 8 bursts, GHz
      - 
      - 0.918
-     - 0.996
-     - 1.101
-     - 0.860
+     - 0.994
+     - 1.104
+     - 0.853
      - 0.934
 
-The model picks the same code as the search on the transistor table at every corner. Its burst
-carrier lies 0.4 to 1.4 % below the transistors' (tx bench) at every corner. The transistor
+The model's own search runs on the continuous table and the benches' search on the frequency
+that blep_cal counts, which lie within 0.3 % of each other. Both pick the same code except at slow_cold, where the
+model picks code 22 and the benches code 21, the two lying on either side of 4.0 GHz. The model's
+burst carrier lies 0.4 to 1.4 % below the transistors' (tx bench) at the corners where both
+picked the same code. The transistor
 bursts' band is 7 to 37 % wider than the model's, because the driver's tails switch on with
 ring_en, before the ring's first crossing, and the step that enters the tank then is a
 precursor that the model does not carry. The 64-pulse spectrum at typical is shown below
@@ -845,18 +871,12 @@ met, not measured, or not built.
 
    * - Item
      - State
-   * - Model agreement at fast_hot
-     - The prescaler does not divide by 32 at the picked code 5 (4.02 GHz): in the cal bench's
-       10-period run div gives 18 edges where 21 are needed, so the continuous frequency over
-       10 div periods is not measured. The prescaler's block bench (prescaler_ring.sp,
-       schematic core) divides at the raised point there (6.46 GHz, 1.2 x f(31)) and fails at
-       code 0. The model's own figures at fast_hot are measured and met.
    * - Code range at ff, 1.9 V, 0 C, high R and C
      - A crossing, not a sign-off corner: the starving mirror's poly resistor at its high corner
        with fast transistors puts f(0) at 3.783 GHz, 2.3 % above 3.7 GHz (extracted core,
        section 7). The search still finds 4.0 GHz within one step.
    * - Energy margin
-     - 79.6 pJ at typical, 0.5 % under the 80 pJ row.
+     - 79.7 pJ at typical, 0.4 % under the 80 pJ row.
    * - Disabled current at 70 C (stretch)
      - 9.5 to 16.2 uA against at most 1 uA, since the host's reference current flows on while en
        is low. A stretch row gates nothing.

@@ -208,10 +208,10 @@ reading. The table gives each finding with its fix and the test or run that cove
 =============
 
 The second cut was read once more and run outside its four corners and under mismatch. Findings
-M7 to M13 come from those runs, R16 to R20 from the reading, and V1 to V5 from the reading of the
-revised plan. The table gives the findings whose fix has landed in the benches, the
-configurations or the records. The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4
-have no row yet.
+M7 to M13 come from those runs, M14 from the cal bench counting div at every code, R16 to R20
+from the reading, and V1 to V5 from the reading of the revised plan. The table gives the
+findings whose fix has landed in the circuits, the benches, the configurations or the records.
+The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4 have no row yet.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +279,12 @@ have no row yet.
        check.
      - tests/test_measure.py: a 1 fs edge at 217 ns written with each bench's digits is read,
        and the same record with 7 digits still fails the reader.
+   * - M14
+     - Codes 0 to 5 divided by 33 to 66 at fast_cold and fast_hot; the search then ended on
+       code 6, cal_ok low.
+     - high
+     - Input inverters p 1.1, n 1.6 um; ckb inverter PMOS 2.5 um.
+     - cal div_miscount_codes; make prescaler-codes.
    * - R19
      - The benches fed ibias outside the sensed supply, so the energy and disabled figures
        missed the host's reference current.
