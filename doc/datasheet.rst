@@ -666,6 +666,13 @@ and one slow_cold sample ends below 4.3 GHz (by 0.3 %). In every one of these ru
 still contains 4.0 GHz, so the search finds the carrier. The tx bench was not run at these
 crossings or samples with this cut.
 
+Division over every code was run on this cut with the cal bench (`make prescaler-codes`,
+extracted core, commit 0ee3b5b). div holds 32 ring cycles a period at every code at
+ff_1v7_hot, ss_1v9_cold and ff_1v9_cold. In the 10 fixed-seed mismatch samples at fast_hot, five
+samples miscount at their 1 to 7 lowest codes (33 to 68 ring cycles a period) and five divide at
+every code. In each sample the search on div's count still ends with cal_ok high, on codes 4 to
+7, above the codes that miscount.
+
 The runs that follow were made on the second cut, before fast_hot became a sign-off corner and
 before the tx bench's burst run took its 10 ps time step. `make crossings` and `make mismatch` now
 include fast_hot, and neither was run again. The crossings of the specification's ranges were run
@@ -871,6 +878,14 @@ met, not measured, or not built.
 
    * - Item
      - State
+   * - Prescaler under mismatch at fast_hot
+     - In 5 of 10 fixed-seed mismatch samples at fast_hot the prescaler miscounts at the lowest
+       1 to 7 codes (33 to 68 ring cycles a period at codes 0 to 6). The search still ends with
+       cal_ok high on a code that divides, in every sample (section 7).
+   * - Prescaler at 1.1 x f(31), slow_cold
+     - The prescaler divides 4.830 GHz at slow_cold, 1.103 x the extracted f(31) of 4.378 GHz, and
+       miscounts at 4.868 GHz, so the margin over 1.1 is 0.3 %. Its block bench on the schematic
+       core, whose f(31) is 4.488 GHz there, miscounts at its raised point of 4.992 GHz.
    * - Code range at ff, 1.9 V, 0 C, high R and C
      - A crossing, not a sign-off corner: the starving mirror's poly resistor at its high corner
        with fast transistors puts f(0) at 3.783 GHz, 2.3 % above 3.7 GHz (extracted core,

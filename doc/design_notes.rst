@@ -353,8 +353,8 @@ scaled to raise the ring above f(31)); each failure is also in section 8.
    fast_cold and fast_hot (section 8, "Prescaler miscounts at the lowest codes at the fast
    corners"). Runs of blep_tx in calibration mode at one code for 40 ns (extracted core, the
    sweep's fixture, reference scaled for the raised points) compared input sizings. Each of
-   p 0.6 with n 2.04 um, p 0.84 with n 1.8 um, p 1.0 with n 1.6 um and p 1.1 with n 1.6 um
-   divided at code 0 at fast_hot (p 1.0 um alone did not), and each miscounted at slow_cold
+   p 0.6 with n 2.04 um, p 0.84 with n 1.8 um, p 1.0 with n 1.6 um and p 1.1 with n 1.6 um, all
+   with item 4's 3.0 um PMOS in the ckb inverter, divided at code 0 at fast_hot (p 1.0 um alone did not), and each miscounted at slow_cold
    where item 4 divides: the first at f(31) itself (4.39 GHz), the second at 4.83 GHz and the
    other two at 4.79 GHz, while 1.1 x f(31) is 4.82 GHz there. A C-element toggle (series set
    and reset devices) loaded ck0, stopped at slow_cold and miscounted at fast_hot, and keepers
@@ -371,7 +371,8 @@ core with the driver and the prescaler at code 0, at code 31 and at code 31 with
 raised until the ring runs at 1.11 x f(31) or above (steps of 0.05), and prints the worst of four
 div periods counted in ring cycles. prescaler.sp drives the prescaler alone with a 0 to 1.3 V
 sine through 100 ohm, a harder input than the ring's, and prints the highest frequency that it
-divides by 32 in steps of 0.1 GHz. All are schematic runs of the final cut.
+divides by 32 in steps of 0.1 GHz. All are schematic runs of commit 0ee3b5b
+(benches/blocks/run.sh, outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -383,55 +384,76 @@ divides by 32 in steps of 0.1 GHz. All are schematic runs of the final cut.
      - raised / f(31)
      - sine limit GHz
    * - tt
-     - 3.257
-     - 5.088
-     - 5.726
-     - 1.125
+     - 3.235
+     - 5.204
+     - 5.974
+     - 1.148
      - 6.6
    * - slow_hot
-     - 2.969
-     - 4.455
-     - 4.961
-     - 1.114
+     - 2.927
+     - 4.522
+     - 5.024
+     - 1.111
      - 5.0
    * - slow_cold
-     - 2.795
-     - 4.346
-     - 4.834
-     - 1.112
-     - 4.7
+     - 2.848
+     - 4.488
+     - 4.992
+     - 1.112 (miscounts)
+     - 4.6
    * - fast_cold
-     - 3.697
-     - 5.744
-     - 6.503
-     - 1.132
+     - 3.632
+     - 5.806
+     - 6.871
+     - 1.183
      - 8.4
+   * - fast_hot
+     - 3.934
+     - 5.656
+     - 6.591
+     - 1.165
+     - 8.5
    * - ff_1v7_hot
-     - 3.535
-     - 5.201
-     - 5.812
-     - 1.117
+     - 3.688
+     - 5.481
+     - 6.195
+     - 1.130
      - 7.1
    * - ss_1v9_cold
-     - 3.242
-     - 4.947
-     - 5.572
-     - 1.126
+     - 3.019
+     - 4.813
+     - 5.666
+     - 1.177
      - 6.0
    * - ff_1v9_cold
-     - 3.697
-     - 5.744
-     - 6.503
-     - 1.132
+     - 4.190
+     - 6.369
+     - 7.369
+     - 1.157
      - 8.4
 
-Every run divided by 32 within 0.01 of a ring cycle over four div periods, at code 0, at code
-31 and at the raised point. The raised point is at 1.11 x f(31) or above at every corner and
-crossing, so the prescaler divides at 1.1 x f(31) of its corner. The sine limit at slow_cold
-(4.7 GHz) is under 1.1 x f(31) there (4.78 GHz): the sine spends less time near 0 V than the
-ring's p1, so the input inverters see a weaker drive. A raised run of the final sizing at
-4.877 GHz (1.122 x f(31)) at slow_cold counted one div period of 36, so the margin above the
-1.1 asked is about 2 % there.
+Every run divided by 32 within 0.01 of a ring cycle over four div periods at code 0 and at code
+31, and at the raised point except at slow_cold, where the raised point (4.992 GHz) counted
+72.9. The schematic core's f(31) there is 4.488 GHz, above the extracted core's 4.378 GHz (cal
+bench), and 1.1 x f(31) on the extracted core is 4.82 GHz. Runs of blep_tx at code 31 with the
+reference raised (extracted core, 40 ns) divide at 4.830 GHz and miscount at 4.868 GHz, and the
+previous sizing did the same (4.833 and 4.871 GHz), so the prescaler holds 1.1 x f(31) of the
+extracted ring at slow_cold by 0.3 % and the schematic bench's point at 1.11 x its own f(31)
+was out of reach before this change too. The top of stage 1's range at slow_cold has not been
+widened (datasheet section 10).
+
+Division at every code was also run outside CI with the cal bench (`make prescaler-codes`,
+extracted core, commit 0ee3b5b). At the crossings ff_1v7_hot, ss_1v9_cold and ff_1v9_cold div
+holds 32 ring cycles (within 0.02) at every code. In the 10 fixed-seed mismatch samples at
+fast_hot, five samples miscount at their lowest codes: samples 1, 3, 6, 8 and 9 at 2, 1, 7, 4
+and 5 codes, with 33 to 68 ring cycles a period at codes 0 to 6, and the other five divide at
+every code. The search still ended with cal_ok high in every sample, on codes 4 to 7, because
+each sample's miscounting codes lie below the code it picks. In samples 4 and 10 the bench then
+stopped in the model's record (a model burst of 12 ring crossings, the short burst window at the
+fast corners), after its division figures were printed. Screening runs of blep_tx at code 0
+with the kit's mismatch models (six seeds, 40 ns) miscount in two of six with this sizing and in
+none with input inverters of p 0.84 or 1.0 and n 1.8 um, but those sizings miscount at 4.83 GHz
+at slow_cold with every ckb PMOS tried (2.2, 2.5 and 2.8 um).
 
 7 Crossings and mismatch
 ========================
@@ -842,8 +864,8 @@ Prescaler miscounts at the lowest codes at the fast corners
   toggle missed peaks. The cal bench's sweep (extracted core) counted 33 to 49 ring cycles a div
   period at fast_cold and 37 to 66 at fast_hot over those codes, with fewer than three div edges
   in 30 ns at codes 0 and 1 there, and blep_cal's search on div's count ended at fast_hot on
-  code 6 (count 512) with cal_ok low. The tx bench's search had measured
-  the ring itself, and division was checked only at code 31.
+  code 6 (count 512) with cal_ok low. The tx bench's search had measured the ring itself, and
+  division was checked only at code 31.
   Fix: input inverters of p 1.1 and n 1.6 um and a 2.5 um PMOS in the ckb inverter (section 6),
   and both benches now search on what blep_cal counts and count div at every code.
 

@@ -180,24 +180,26 @@ def test_div_periods_factor_of_two():
 
 def test_div_periods_swapped_ring_same_count():
     t, vp, vn, div = divided(5e9, 32)
-    assert np.allclose(measure.div_periods(t, vn, vp, div, 0.9)[0], measure.div_periods(t, vp, vn, div, 0.9)[0], atol=0.01)
+    swapped = measure.div_periods(t, vn, vp, div, 0.9)[0]
+    assert np.allclose(swapped, measure.div_periods(t, vp, vn, div, 0.9)[0], atol=0.01)
+
+
+def pulses(t, edges_ns):
+    div = np.zeros_like(t)
+    for edge in np.array(edges_ns) * 1e-9:
+        div[(t >= edge) & (t < edge + 2e-9)] = 1.8
+    return div
 
 
 def test_div_periods_uneven_division():
     t, vp, vn, _ = divided(4e9, 32)
-    edges = np.array([2.1, 10.1, 19.1, 27.1]) * 1e-9
-    div = np.zeros_like(t)
-    for edge in edges:
-        div[(t >= edge) & (t < edge + 2e-9)] = 1.8
+    div = pulses(t, [2.1, 10.1, 19.1, 27.1])
     assert np.allclose(measure.div_periods(t, vp, vn, div, 0.9)[0], [32, 36, 32], atol=0.01)
 
 
 def test_div_periods_from_start():
     t, vp, vn, _ = divided(4e9, 32)
-    edges = np.array([1.1, 8.1, 16.1, 24.1]) * 1e-9
-    div = np.zeros_like(t)
-    for edge in edges:
-        div[(t >= edge) & (t < edge + 2e-9)] = 1.8
+    div = pulses(t, [1.1, 8.1, 16.1, 24.1])
     assert np.allclose(measure.div_periods(t, vp, vn, div, 0.9)[0], [28, 32, 32], atol=0.01)
     counts, found = measure.div_periods(t, vp, vn, div, 0.9, t_start=2.5e-9)
     assert np.allclose(counts, [32, 32], atol=0.01) and np.isclose(found[0], 8.1e-9, atol=1e-11)

@@ -71,7 +71,9 @@ The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudge
 current, which the benches now draw from the supply they measure. While en is low the macro
 still sinks it, so the disabled current misses its stretch goal at every corner. Two rows are
 met by less than 2 %: range_high at slow_cold (4.378 GHz, 1.8 %) and energy at typical
-(79.7 pJ, 0.4 %).
+(79.7 pJ, 0.4 %). Outside CI the prescaler miscounts at the lowest codes in 5 of 10 mismatch
+samples at fast_hot and divides at 1.1 x f(31) at slow_cold with 0.3 % to spare (datasheet
+section 10, signoff/pending).
 
 The following table gives the CI runs, each `bash .ci/run` on a fresh clone with a copy of
 shared beside it and an empty HOME, on this 8-core machine. The runs of 676ed58 had the same
