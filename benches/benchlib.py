@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -17,6 +18,7 @@ from scripts.waveform import read_wrdata   # noqa: E402
 
 RATIO = 32
 SETTLE_NS = 2.5
+SWEEP_RUNS = 2
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -59,8 +61,10 @@ def write_deck(settings, body, name, params=None):
 
 def run_ngspice(settings, deck, minutes=38):
     workdir = settings["dir"]
-    with open(os.path.join(workdir, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
+    init_path = os.path.join(workdir, ".spiceinit")
+    if not os.path.isfile(init_path) or open(init_path).read() != SPICEINIT:
+        with open(init_path, "w") as init:
+            init.write(SPICEINIT)
     log = deck[:-3] + ".log"
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True,
@@ -96,11 +100,7 @@ def points(text):
 # Code sweep and search
 # ------------------------------------------------------------------------------
 
-def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
-    """Each code asked, blep_tx in calibration mode: the continuous ring frequency, the
-    frequency that blep_cal counts (RATIO x div's), the ring cycles in div's first whole
-    period once the ring has settled, and where the next code's run may stop."""
-    codes = list(codes)
+def sweep_deck(settings, codes, name, first_stop_ns):
     deck = write_deck(settings, "sweep.sp", name, {"first_stop": "%.4gn" % first_stop_ns,
                                                       "settle_time": "%gn" % SETTLE_NS})
     with open(deck) as source:
@@ -110,10 +110,29 @@ def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
         raise BenchError("sweep.sp has no single code loop")
     with open(deck, "w") as out:
         out.write(loop.sub("foreach k " + " ".join(str(code) for code in codes), text))
+    return deck
+
+
+def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
+    """Each code asked, blep_tx in calibration mode: the continuous ring frequency, the
+    frequency that blep_cal counts (RATIO x div's), the ring cycles in div's first whole
+    period once the ring has settled, and where the next code's run may stop."""
+    codes = list(codes)
+
+    # Interleaved groups run side by side, each code stopping on the code two below it,
+    # since signoff runs the corners of a fault one after another
+    groups = [group for group in (codes[start::SWEEP_RUNS] for start in range(SWEEP_RUNS)) if group]
+    if len(groups) == 1:
+        decks = [sweep_deck(settings, codes, name, first_stop_ns)]
+    else:
+        decks = [sweep_deck(settings, group, "%s%d" % (name, index), first_stop_ns)
+                 for index, group in enumerate(groups)]
+    with ThreadPoolExecutor(len(decks)) as pool:
+        texts = list(pool.map(lambda deck: run_ngspice(settings, deck), decks))
 
     vdd = float(settings["vdd"])
     result = {}
-    for row in points(run_ngspice(settings, deck)):
+    for row in (row for text in texts for row in points(text)):
         code = int(row["code"])
         frequency = row.get("f_ghz")
         if frequency is None or not math.isfinite(frequency) or frequency <= 0:
@@ -129,10 +148,9 @@ def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
         # same direction, since div's rising and falling edges come through different delays
         period = [round(halves[0] + halves[1], 2)] if len(halves) >= 2 else []
 
-        # The frequency that blep_cal would count, over the whole div periods in the run
-        whole = max(len(edges) - 1, 0) // 2
-        if whole:
-            counted = RATIO * whole / (edges[2 * whole] - edges[0]) / 1e9
+        # The frequency that blep_cal would count, over the same period
+        if len(edges) >= 3:
+            counted = RATIO / (edges[2] - edges[0]) / 1e9
         elif len(edges) == 2:
             counted = RATIO / 2 / (edges[1] - edges[0]) / 1e9
         else:

@@ -40,7 +40,7 @@ Xpins en_s cal_s sym_s data_s c0_s c1_s c2_s c3_s c4_s
 * trtol=15 halves the time steps; at code 0 it moved the frequency by 0.004 %.
 * div is read from settle_time, 2.2 ns after the ring starts, so that a cycle missed
 * while the ring's swing still grows does not count against the steady ratio.
-* Each run stops 0.3 ns after the third such div edge of the code before,
+* Each run stops 0.3 ns after the third such div edge of the loop's code before,
 * since the next code runs faster. The time step is capped at 5 ps, so where a
 * run stops does not move its crossings. A code without three div edges by
 * then is run again to the full 30 ns; one without them even then gives its
