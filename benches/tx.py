@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benchlib import BenchError, corner, cpu_minutes, figure, run_ngspice, search, write_deck
+from benchlib import RATIO, BenchError, corner, cpu_minutes, figure, run_ngspice, search, write_deck
 from scripts import measure, spectrum
 from scripts.waveform import read_wrdata
 
@@ -83,17 +83,14 @@ def judge(symbols, reference):
 
 
 def division_errors(wave, vdd):
-    """One error unless every div period holds exactly 32 ring cycles."""
-    t = wave.time
-    div_edges = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > 5e-9]
-    ring_edges = measure.crossings(t, wave["v(xtx.p1)"] - wave["v(xtx.n1)"], 0.0, "rise")
-    if len(div_edges) < 3:
-        print("division: %d div edges after 5 ns" % len(div_edges))
+    """One error unless every div period after 5 ns holds 32 ring cycles."""
+    periods, edges = measure.div_periods(wave.time, wave["v(xtx.p1)"], wave["v(xtx.n1)"],
+                                         wave["v(div)"], vdd / 2, 5e-9)
+    if len(edges) < 3:
+        print("division: %d div edges after 5 ns" % len(edges))
         return 1
-    counts = [int(np.sum((ring_edges >= a) & (ring_edges < b))) for a, b in zip(div_edges, div_edges[1:])]
-    print("division: ring cycles in a div period %s" % counts)
-    return 0 if all(count == 32 for count in counts) else 1
+    print("division: ring cycles in a div period %s" % ["%.2f" % period for period in periods])
+    return 0 if all(abs(period - RATIO) < 0.5 for period in periods) else 1
 
 
 def analyse(settings, typical):
