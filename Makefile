@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := ring dac window glue driver shaper prescaler
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch core-sweeps prescaler-codes records clean
+.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch core-sweeps prescaler-codes tx-crossings records clean
 
 all: netlist rtl layout
 
@@ -102,7 +102,7 @@ tx: netlist rtl
 
 # every block's shortest bench at the crossings of the supply, temperature,
 # process and passive ranges; make -j8 crossings runs them side by side
-CROSSINGS     := slow_cold fast_hot ff_1v7_hot ss_1v9_cold ff_1v9_cold
+CROSSINGS     := slow_cold fast_hot ff_1v7_hot ss_1v9_cold ff_1v9_cold ff_1v9_hot
 CROSS_BENCHES := ring_sweep driver prescaler prescaler_ring glue window
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
 
@@ -123,10 +123,10 @@ mismatch: netlist rtl
 	signoff sim sweeps/mismatch.toml tx --corner tt,fast_hot --samples 10 --out build/signoff/mismatch
 
 # the drawn core's code sweep at the crossings ff, 1.7 V, 70 C, ss, 1.9 V, 0 C
-# and ff, 1.9 V, 0 C with high R and C, and with 10 fixed-seed mismatch samples
+# and ff, 1.9 V, 0 C and 70 C with high R and C, and with 10 fixed-seed mismatch samples
 # at slow_cold and fast_hot
 core-sweeps: layout
-	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold --samples 0 --out build/signoff/core_crossings -j 3
+	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot --samples 0 --out build/signoff/core_crossings -j 4
 	signoff sim sweeps/core_sweeps.toml core --corner slow_cold,fast_hot --samples 10 --out build/signoff/core_mismatch -j 6
 
 # division at every code of blep_tx in calibration mode (cal bench, extracted
@@ -134,6 +134,13 @@ core-sweeps: layout
 prescaler-codes: netlist rtl layout
 	signoff sim sweeps/prescaler_codes.toml cal --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold --samples 0 --out build/signoff/prescaler_crossings -j 3
 	signoff sim sweeps/prescaler_codes.toml cal --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
+
+# blep_tx's calibration and bursts (extracted core) at the four crossings
+TX_CROSSINGS := ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot
+
+tx-crossings: netlist rtl layout
+	signoff sim sweeps/tx_crossings.toml cal --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/tx_crossings_cal -j 4
+	signoff sim sweeps/tx_crossings.toml tx --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/tx_crossings_tx -j 4
 
 # the model's 1024-pulse record, spectrum and calibration at each corner, from
 # the parameters that the cal bench of a sign-off run wrote

@@ -132,6 +132,10 @@ set mirror_l      [size dac $mirror L]
 set pullup_w      [size dac [lindex [devices_with dac {pbias en vdd vdd}] 0] W]
 set degen         [lindex [devices_with dac {pdeg vdd vss}] 0]
 set degen_l       [size dac $degen L]
+set shunt         [lindex [devices_with dac {pdeg vss vdd vdd}] 0]
+set shunt_w       [size dac $shunt W]
+set shunt_l       [size dac $shunt L]
+set shunt_nf      [size dac $shunt nf]
 set mims          [devices_with dac {vdd pbias}]
 set mim_w         [size dac [lindex $mims 0] W]
 set mim_l         [size dac [lindex $mims 0] L]
@@ -1286,6 +1290,34 @@ stack $en_up $en_turn metal3
 wire metal3 0.4 $en_up $en_y $en_up $en_turn
 via2 $en_up $en_y h
 wire metal2 0.3 [lindex $en_xs 0] $en_y $en_up $en_y
+
+# ------------------------------------------------------------------------------
+# Shunt across R1, right of the pull-up
+# ------------------------------------------------------------------------------
+
+# Sources up to the rail, gate bar down onto the array's top tap (vss), drains
+# on metal2 over to the mirror's source comb at R1's drop.
+set x [expr {$row_right + 2.0}]
+set shunt_bar [expr {$y0 + 6.0}]
+set shunt_dev [mos p $x $y0 [expr {double($shunt_w) / $shunt_nf}] $shunt_l $shunt_nf bottom [list $shunt_bar]]
+lassign [dict get $shunt_dev comb] x1 y1 x2 y2
+rect metal1 $x1 $y1 $x2 [expr {$vdd_y + 0.5}]
+
+lassign [dict get $shunt_dev gate] x1 y1 x2 y2
+set gx [expr {($x1 + $x2) / 2}]
+set array_tap_y [expr {$array_y + $rows * $unit_dy - 0.71}]
+rect metal1 [expr {$gx - 0.115}] [expr {$array_tap_y + 0.09}] [expr {$gx + 0.115}] $y2
+
+set shunt_x [expr {[dict get $shunt_dev x1] - 0.8}]
+lassign [lindex [dict get $shunt_dev bbars] 0] x1 y1 x2 y2
+rect metal2 [expr {$shunt_x - 0.13}] $y1 $x2 $y2
+wire metal2 0.26 $shunt_x $shunt_bar $shunt_x $comb_y
+wire metal2 0.26 $shunt_x $comb_y $drop_x $comb_y
+
+set xt [expr {[dict get $shunt_dev x2] + 0.7}]
+vtap n [expr {$xt-0.205}] [expr {$xt+0.205}] [expr {$y0 + 0.3}] [expr {$y0 + $shunt_w / $shunt_nf - 0.3}]
+rect metal1 [expr {$xt-0.115}] [expr {$y0 + 1.0}] [expr {$xt+0.115}] $vdd_y
+rect nwell $row_right [expr {$a1_y + $rail/2}] [expr {$xt + 0.8}] [expr {$vdd_y + 1.5}]
 
 # ------------------------------------------------------------------------------
 # Starving-gate capacitors

@@ -133,7 +133,8 @@ The following table gives the make targets.
 | flow | blep_cal through the stock OpenROAD flow into build/flow, with its slack |
 | crossings | each block's shortest bench at the crossings of the ranges (outside CI) |
 | mismatch | the tx bench with 10 mismatch samples at typical and at fast_hot (outside CI) |
-| prescaler-codes | the cal bench's count of div at every code at the three crossings and in 10 mismatch samples at fast_hot (outside CI) |
+| prescaler-codes | the cal bench's count of div at every code at three crossings and in 10 mismatch samples at fast_hot (outside CI) |
+| tx-crossings | the cal and tx benches at the four crossings of sweeps/tx_crossings.toml (outside CI) |
 | records | the model's 1024-pulse record and calibration at every corner, from the cal bench's parameters of a sign-off run (`RUN=build/signoff/blep`, outside CI) |
 
 `signoff run signoff/blep.toml` and `signoff run signoff/core.toml` run every bench at every
