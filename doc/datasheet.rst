@@ -627,9 +627,9 @@ the others only in its sign, so the mean periodogram does not depend on the reco
 7 Crossings and mismatch
 ========================
 
-The drawn core of this cut was run outside CI at three crossings and with 10 fixed-seed mismatch
-samples at each end of its range (`make core-sweeps`, extracted core, on the tree of commit
-a677a61). The following table gives its code range there.
+The drawn core was run outside CI at four crossings and with 10 fixed-seed mismatch samples at
+each end of its range (`make core-sweeps`, core bench, extracted core, on the tree of commit
+37e6172). The following table gives its code range there.
 
 .. list-table::
    :header-rows: 1
@@ -639,32 +639,84 @@ a677a61). The following table gives its code range there.
      - f(31), GHz
      - Largest step
    * - ff_1v7_hot (ff, 1.7 V, 70 C, high R and C, 9.5 uA)
-     - 3.381
-     - 5.457
+     - 3.341
+     - 5.436
      - 2.38 %
    * - ss_1v9_cold (ss, 1.9 V, 0 C, low R and C, 10.5 uA)
-     - 2.890
-     - 4.672
+     - 2.880
+     - 4.675
      - 2.17 %
    * - ff_1v9_cold (ff, 1.9 V, 0 C, high R and C, 10.5 uA)
-     - 3.783
-     - 6.304
-     - 2.39 %
+     - 3.443
+     - 5.886
+     - 2.30 %
+   * - ff_1v9_hot (ff, 1.9 V, 70 C, high R and C, 10.5 uA)
+     - 3.850
+     - 5.891
+     - 2.36 %
    * - fast_hot, 10 mismatch samples
-     - 3.464 to 3.777
-     - 5.540 to 5.680
-     - 2.18 to 2.38 %
+     - 3.481 to 3.709
+     - 5.591 to 5.705
+     - 2.19 to 2.33 %
    * - slow_cold, 10 mismatch samples
-     - 2.616 to 2.848
-     - 4.288 to 4.482
-     - 2.20 to 2.34 %
+     - 2.602 to 2.762
+     - 4.320 to 4.439
+     - 2.26 to 2.33 %
 
-At ff_1v9_cold the mirror's poly resistor at its high corner meets fast transistors, and f(0)
-lies 2.3 % above 3.7 GHz. Mismatch moves the whole table by 2.5 % (one standard deviation) at
-fast_hot and 1.1 % at slow_cold, so two fast_hot samples start above 3.7 GHz (by up to 2.1 %)
-and one slow_cold sample ends below 4.3 GHz (by 0.3 %). In every one of these runs the table
-still contains 4.0 GHz, so the search finds the carrier. The tx bench was not run at these
-crossings or samples with this cut.
+At ff_1v9_hot fast transistors meet the poly resistor's high corner, and f(0) lies 4.1 % above
+3.7 GHz. The table still holds 4.0 GHz between codes 1 and 2. Mismatch moves the whole table by
+2.1 % (one standard deviation) at fast_hot and 0.8 % at slow_cold, so two fast_hot samples start
+0.2 % above 3.7 GHz, and every slow_cold sample ends above 4.3 GHz.
+
+The whole transmitter was run at the same four crossings (`make tx-crossings`, cal and tx
+benches, extracted core, signoff sim of sweeps/tx_crossings.toml on the tree of commit 37e6172).
+The following table gives the search and the bursts there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Picked code
+     - cal_ok
+     - Carrier, GHz
+     - Peak, mV
+     - Correlation
+     - Start-up, ns
+   * - ff_1v7_hot
+     - 8
+     - 1
+     - 4.063
+     - 131.7
+     - -0.9985
+     - 0.496
+   * - ss_1v9_cold
+     - 18
+     - 1
+     - 4.017
+     - 174.6
+     - -0.9954
+     - 0.528
+   * - ff_1v9_cold
+     - 7
+     - 1
+     - 4.056
+     - 177.8
+     - -0.9985
+     - 0.401
+   * - ff_1v9_hot
+     - 2
+     - 1
+     - 4.126
+     - 155.3
+     - -0.9955
+     - 0.433
+
+At ff_1v9_hot the cal bench's table runs from 3.855 to 5.891 GHz with steps of at most 2.37 %, and
+div divides by 32 at every code. The search picks code 2, and the bursts there carry 4.126 GHz, 1.8
+% under 4.2 GHz, because at this crossing the bursts run 2.2 % faster than the continuous ring
+(4.038 GHz at code 2). At the other three crossings the cal bench reads f(0) of 3.340, 2.871 and
+3.442 GHz and f(31) of 5.430, 4.664 and 5.891 GHz, and div divides at every code at all four. The
+tx bench was not run with mismatch at the slow corners.
 
 Division over every code was run on this cut with the cal bench (`make prescaler-codes`,
 extracted core, commit 0ee3b5b). div holds 32 ring cycles a period at every code at
@@ -675,11 +727,11 @@ every code. In each sample the search on div's count still ends with cal_ok high
 
 The runs that follow were made on the second cut, before fast_hot became a sign-off corner and
 before the tx bench's burst run took its 10 ps time step. `make crossings` and `make mismatch` now
-include fast_hot, and neither was run again. The crossings of the specification's ranges were run
-once on each block's shortest bench, outside CI (`make crossings`, schematic, commit 570fc9b):
-slow_cold, ff_1v7_hot (ff, 1.7 V, 70 C, high R and C), ss_1v9_cold (ss, 1.9 V, 0 C, low R and C)
-and ff_1v9_cold (ff, 1.9 V, 0 C, high R and C). The following table gives the main figures of each
-block there.
+include fast_hot, and `make crossings` also ff_1v9_hot, and neither was run again. The crossings of
+the specification's ranges were run once on each block's shortest bench, outside CI (`make
+crossings`, schematic, commit 570fc9b): slow_cold, ff_1v7_hot (ff, 1.7 V, 70 C, high R and C),
+ss_1v9_cold (ss, 1.9 V, 0 C, low R and C) and ff_1v9_cold (ff, 1.9 V, 0 C, high R and C). The
+following table gives the main figures of each block there.
 
 .. list-table::
    :header-rows: 1
@@ -767,11 +819,12 @@ step at 0.891 LSB.
 ========
 
 The core (ring, DAC, starving mirror and its 40 pF of decoupling) is drawn by one Magic script,
-layout/core.tcl, and measures 283 x 157 um (44601 um2 as signoff reads it). The ring's eight
+layout/core.tcl, and measures 283 x 161 um (45544 um2 as signoff reads it). The ring's eight
 inverters stand in columns with each PMOS over its NMOS, the two stages mirrored about the
 axis of the differential pair, and the ring nodes run on metal3. The DAC's 85 units form a
 common-centroid array of 7 by 13 with a ring of dummies. The mirror's degeneration resistor is
-drawn by the kit's generator, with its guard ring, above the vdd rail over the PMOS diode.
+drawn by the kit's generator, with its guard ring, above the vdd rail over the PMOS diode, and
+the triode PMOS across it stands right of the diode's pull-up.
 
 .. image:: core_layout.png
    :width: 600
@@ -843,10 +896,11 @@ output is unknown after reset.
 ibias
   The host sources 10 uA within 5 % into ibias. Every bias of the macro is mirrored from it, so
   the carrier at a fixed code moves with ibias, and the calibration takes that spread out. The
-  ring's starving mirror carries a 192 ohm poly resistor, whose spread is paired with the
-  process in the sign-off corners. Where fast transistors meet high-resistance poly (ff, 1.9 V,
-  0 C, high R and C) the code range starts at 3.78 GHz, 2.3 % above 3.7 GHz, and the search
-  still finds 4.0 GHz (section 7).
+  ring's starving mirror is degenerated by a 384 ohm poly resistor with a triode PMOS across it,
+  about 190 ohm in all. The PMOS follows the transistors' corner, so the poly's own spread moves
+  the range about half as much as a resistor alone would. Where fast transistors meet
+  high-resistance poly at 70 C (ff, 1.9 V, high R and C) the code range starts at 3.85 GHz, 4.1 %
+  above 3.7 GHz, and still holds 4.0 GHz (section 7).
 
 Decoupling
   blep_tx holds 100 pF of MIM decoupling on vdd. The benches feed vdd through 1 nH and 0.5 ohm,
@@ -886,10 +940,14 @@ met, not measured, or not built.
      - The prescaler divides 4.830 GHz at slow_cold, 1.103 x the extracted f(31) of 4.378 GHz, and
        miscounts at 4.868 GHz, so the margin over 1.1 is 0.3 %. Its block bench on the schematic
        core, whose f(31) is 4.488 GHz there, miscounts at its raised point of 4.992 GHz.
-   * - Code range at ff, 1.9 V, 0 C, high R and C
+   * - Code range at ff, 1.9 V, 70 C, high R and C
      - A crossing, not a sign-off corner: the starving mirror's poly resistor at its high corner
-       with fast transistors puts f(0) at 3.783 GHz, 2.3 % above 3.7 GHz (extracted core,
-       section 7). The search still finds 4.0 GHz within one step.
+       with fast transistors puts f(0) at 3.850 GHz, 4.1 % above 3.7 GHz (core bench, extracted
+       core, section 7). The table still holds 4.0 GHz. The search picks code 2 with cal_ok high, and the
+       bursts carry 4.126 GHz, 1.8 % under 4.2 GHz (tx bench).
+   * - Code range under mismatch at fast_hot
+     - Two of 10 fixed-seed samples start at 3.709 GHz, 0.2 % above 3.7 GHz (core bench,
+       extracted core, section 7).
    * - Energy margin
      - 79.7 pJ at typical, 0.4 % under the 80 pJ row.
    * - Disabled current at 70 C (stretch)

@@ -629,7 +629,7 @@ figure was not traced.
 8 Design failures
 =================
 
-Each failure below was met in a simulation of the schematic and is kept with its cause and fix.
+Each failure below was met in simulation and is kept with its cause and fix.
 
 Ring too slow with the wire loads
   Cause: the first ring (regular-Vt devices, latch at half the main inverter) reached only
@@ -868,6 +868,13 @@ Prescaler miscounts at the lowest codes at the fast corners
   division was checked only at code 31.
   Fix: input inverters of p 1.1 and n 1.6 um and a 2.5 um PMOS in the ckb inverter (section 6),
   and both benches now search on what blep_cal counts and count div at every code.
+
+Code range above 4.0 GHz at ff, 1.9 V, 70 C with high R and C
+  Cause: at this crossing most of the starving sources' gate drive is R1's drop, and the poly's
+  corner spreads apart from the transistors' while the sign-off corners pair fast with low R. The
+  core bench (extracted core, commit 768fb9a) ran from 4.114 GHz at code 0, so the search could
+  not reach 4.0 GHz.
+  Fix: R1 of 384 ohm with a triode PMOS (M103, 49/1 um, gate on vss) across it (section 12).
 
 Shared reference diode resized
   Cause: the DAC's unit current was first set by widening the 10 uA reference diode from 3.4 to
@@ -1729,3 +1736,141 @@ stay under 2.4 % in every sample. The devices behind the spread were not traced;
 reference devices (the 3.4/4 um diode and the 132/0.25 um PMOS diode) move every code alike,
 and the units move single codes. These are recorded misses of the make target, not rows of
 the specification, which judges the range at the corners.
+
+
+12 Shunt across the degeneration
+================================
+
+12.1 The high-poly crossing at 70 C
+-----------------------------------
+
+The crossing ff, 1.9 V, 70 C with high R and C and 10.5 uA differs from fast_hot only in the
+corner of the poly resistor R1, yet the core bench on the extracted core of commit 768fb9a read
+f(0) = 4.114 GHz there against 3.607 GHz at fast_hot (f(31) 6.120 GHz, largest step 2.39 %). The
+sources see the PMOS diode's gate voltage plus the drop across R1. With fast transistors the
+diode's own overdrive is small, so R1's drop is most of the sources' drive, and its sheet (325
+ohm, -48 and +45 ohm at its corners, heads +-12.5 %) then sets the ring current. R1 gives the
+table the ratio that the five corners need, so it cannot simply be made smaller (section 11.2,
+attempts 2 and 2a).
+
+A triode PMOS across R1 makes part of the degeneration follow the transistors. Its resistance
+falls with the fast process and rises with the slow one, which is the pairing the sign-off
+corners already give R1. At those corners the pair spreads as R1 alone did, and at a crossing
+only R1's share of the spread is left. A DC bench of a 10/1 um pfet_01v8 with its gate on ground
+and 40 mV across it read 1637 ohm at ff and 1.9 V, 1875 ohm at tt and 1.8 V and 2199 ohm at ss and
+1.7 V (27 C), and 9 % more at 70 C than at 0 C at tt. R1's body has a temperature coefficient of
++0.05 % per kelvin.
+
+12.2 Attempts
+-------------
+
+The attempts were screened on the extracted core of commit 768fb9a with the device lines of R1
+and the shunt edited into the netlist, by a copy of benches/core.sp's fixture run at codes 0, 1,
+30 and 31 only (outside the project, not kept). Each keeps R1 and the shunt near 192 ohm at
+typical. The following table gives f(0) at fast_hot and at the crossing and f(31) at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - f(0), fast_hot
+     - f(31), slow_cold
+     - f(0), ff_1v9_hot
+   * - none: R1 of 192 ohm alone
+     - 3.607
+     - 4.395
+     - 4.114
+   * - 1: R1 288 ohm, PMOS 32/1 um across it, gate on vss
+     - 3.616
+     - 4.393
+     - 3.933
+   * - 2: R1 384 ohm, PMOS 49/1 um, gate on vss
+     - 3.622
+     - 4.392
+     - 3.851
+   * - 3: R1 576 ohm, PMOS 65/1 um, gate on vss
+     - 3.643
+     - 4.403
+     - 3.796
+   * - 4: R1 384 ohm, PMOS 30 or 60/0.25 um, gate on pbias
+     - 4.539, 4.174
+     - 4.715, 4.485
+     - 5.036, 4.575
+
+With its gate on pbias the shunt sits near its threshold and carries little, so the degeneration
+grows and the whole table rises (f(0) at typical 3.90 and 3.51 GHz). Attempt 3 takes the crossing
+lower but leaves fast_hot 1.5 % under 3.7 GHz. Attempt 2 is drawn: the two ends of the range keep
+2.1 % each, and the crossing's f(0) falls by 6.4 %. Moving its width moves both ends together
+(50 um gave 3.607 and 4.378 GHz, 48 um drawn gave 3.637 and 4.405 GHz), so 49 um balances them.
+The pure transistor (no R1) would remove the crossing's spread but carries the PMOS's
+temperature coefficient into the ring current and was not run.
+
+12.3 Fourth cut on the drawn core
+---------------------------------
+
+M103 is drawn right of the mirror's pull-up in four fingers of 12.25 um with its own n-tap, its
+sources up to the vdd rail, its gate bar down onto the array's top tap and its drains on metal2
+to R1's drop at the mirror's source comb. R1 grows to 5.49 um. The core measures 283 x 161 um
+(45544 um2 as signoff reads it) and passes DRC and LVS (signoff run of signoff/core.toml, drc and
+lvs only, on the tree of commit 37e6172). The following table gives the core bench on the
+extracted core (signoff sim of signoff/core.toml and of sweeps/core_sweeps.toml, tree of commit
+37e6172).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - f(0), GHz
+     - f(31), GHz
+     - Largest step
+   * - tt
+     - 3.046
+     - 5.078
+     - 2.29 %
+   * - slow_hot
+     - 2.873
+     - 4.485
+     - 2.41 %
+   * - slow_cold
+     - 2.706
+     - 4.392
+     - 2.29 %
+   * - fast_cold
+     - 3.243
+     - 5.560
+     - 2.24 %
+   * - fast_hot
+     - 3.622
+     - 5.652
+     - 2.26 %
+   * - ff_1v7_hot (ff, 1.7 V, 70 C, high R and C, 9.5 uA)
+     - 3.341
+     - 5.436
+     - 2.38 %
+   * - ss_1v9_cold (ss, 1.9 V, 0 C, low R and C, 10.5 uA)
+     - 2.880
+     - 4.675
+     - 2.17 %
+   * - ff_1v9_cold (ff, 1.9 V, 0 C, high R and C, 10.5 uA)
+     - 3.443
+     - 5.886
+     - 2.30 %
+   * - ff_1v9_hot (ff, 1.9 V, 70 C, high R and C, 10.5 uA)
+     - 3.850
+     - 5.891
+     - 2.36 %
+
+At ff_1v9_hot f(0) stays 4.1 % above 3.7 GHz, and the table holds 4.0 GHz between codes 1 and 2
+(3.941 GHz at code 1). ff_1v9_cold now meets 3.7 GHz. In 10 fixed-seed mismatch samples (make
+core-sweeps, same tree) f(0) at fast_hot reads 3.481 to 3.709 GHz (standard deviation 0.075 GHz,
+two samples 0.2 % above 3.7 GHz) and f(31) at slow_cold 4.320 to 4.439 GHz (0.037 GHz, none below
+4.3 GHz), and every step in the 20 samples stays at or under 2.33 %. The dac bench (schematic, 30
+samples at typical) gives the same currents and smallest step (0.870 LSB) as before, since the
+shunt sits above the PMOS diode.
+
+
+The whole transmitter at the four crossings (make tx-crossings, same tree) picks codes 8, 18, 7
+and 2 at ff_1v7_hot, ss_1v9_cold, ff_1v9_cold and ff_1v9_hot, each with cal_ok high, and sends
+4.063, 4.017, 4.056 and 4.126 GHz. At ff_1v9_hot the bursts run 2.2 % above the continuous ring
+at code 2 (4.038 GHz), so the carrier keeps 1.8 % to 4.2 GHz there. The tx bench was not run
+with mismatch at the slow corners.
