@@ -78,7 +78,8 @@ The analog macro blep_tx has the following pins. Digital levels are 0 and VDD.
      - BPSK bit, valid 0.5 ns before the rising edge of sym
    * - div
      - out
-     - ring frequency divided by 32, rail to rail, to blep_cal
+     - ring frequency divided by 32, rail to rail, to blep_cal; in some mismatch samples at
+       fast_hot the lowest codes miscount (section 10)
    * - txp, txn
      - out
      - differential output into the 50 ohm load
