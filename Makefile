@@ -123,23 +123,24 @@ mismatch: netlist rtl
 	signoff sim sweeps/mismatch.toml tx --corner tt,fast_hot --samples 10 --out build/signoff/mismatch
 
 # the drawn core's code sweep at the crossings ff, 1.7 V, 70 C, ss, 1.9 V, 0 C
-# and ff, 1.9 V, 0 C and 70 C with high R and C, and with 10 fixed-seed mismatch samples
-# at slow_cold and fast_hot
+# and ff, 1.9 V, 0 C and 70 C with high R and C, and with 10 fixed-seed
+# mismatch samples at slow_cold and fast_hot
 core-sweeps: layout
 	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot --samples 0 --out build/signoff/core_crossings -j 4
 	signoff sim sweeps/core_sweeps.toml core --corner slow_cold,fast_hot --samples 10 --out build/signoff/core_mismatch -j 6
 
-# division at every code of blep_tx in calibration mode (cal bench, extracted
-# core) at the three crossings, and with 10 fixed-seed mismatch samples at fast_hot
-prescaler-codes: netlist rtl layout
-	signoff sim sweeps/prescaler_codes.toml cal --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold --samples 0 --out build/signoff/prescaler_crossings -j 3
-	signoff sim sweeps/prescaler_codes.toml cal --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
-
-# blep_tx's calibration and bursts (extracted core) at the four crossings
+# code range and division at every code of blep_tx in calibration mode (cal
+# bench, extracted core) at the four crossings, and with 10 fixed-seed mismatch
+# samples at fast_hot
 TX_CROSSINGS := ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot
 
+prescaler-codes: netlist rtl layout
+	signoff sim sweeps/prescaler_codes.toml cal --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/prescaler_crossings -j 4
+	signoff sim sweeps/prescaler_codes.toml cal --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
+
+# blep_tx's search and bursts (extracted core) at the four crossings; the cal
+# bench runs there in prescaler-codes
 tx-crossings: netlist rtl layout
-	signoff sim sweeps/tx_crossings.toml cal --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/tx_crossings_cal -j 4
 	signoff sim sweeps/tx_crossings.toml tx --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/tx_crossings_tx -j 4
 
 # the model's 1024-pulse record, spectrum and calibration at each corner, from

@@ -253,8 +253,8 @@ Bursts are sent only while cal is low. The glue latches cal together with data a
 edge of sym, so a cal edge inside an open window neither starts nor cuts a burst.
 
 A calibration at typical is shown below (blep_cal around the model in the cal bench, `signoff
-run` in `bash .ci/run`, commit 2e37446). The code takes the five trial values 16, 8, 12, 10 and
-11, then counts 10, 11 and 12, and settles on the pick (code 11).
+run` in `bash .ci/run`, commit 7f3d597). The code takes the five trial values 16, 8, 12, 14 and
+13, then counts 12, 13 and 14, and settles on the pick (code 13).
 cal falls at 39.8 us.
 
 .. image:: cal_trace.png
@@ -264,8 +264,8 @@ cal falls at 39.8 us.
 ============================
 
 The following table gives the figures of the transmitter at the five corners after calibration.
-Each comes from `signoff sim signoff/blep.toml cal tx idle` at the five corners on commit 0ee3b5b
-(2026-12-22, this machine). The last column names the bench and the netlist: "extracted
+Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone of commit
+7f3d597 (2026-12-23, this machine, all 8 cores). The last column names the bench and the netlist: "extracted
 core" means the drawn core's extracted netlist (capacitance only) with the other blocks on their
 schematics. Energy is judged at typical only, and the other corners are given for information. The
 energy and the currents count the host's reference current, which the benches draw from the supply
@@ -286,17 +286,17 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - Bench, netlist
    * - Carrier after calibration, GHz
      - 3.8 to 4.2
-     - 4.062
-     - 3.959
-     - 3.991
-     - 4.091
-     - 4.087
+     - 4.033
+     - 3.983
+     - 4.033
+     - 4.032
+     - 4.105
      - tx, extracted core
    * - Picked code
      - 
      - 13
      - 19
-     - 21
+     - 22
      - 10
      - 5
      - tx and cal, extracted core
@@ -318,57 +318,57 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - cal, extracted core
    * - Lowest code frequency f(0), GHz
      - at most 3.7
-     - 3.069
-     - 2.851
-     - 2.715
-     - 3.285
-     - 3.607
+     - 3.042
+     - 2.869
+     - 2.699
+     - 3.237
+     - 3.623
      - cal, extracted core
    * - Highest code frequency f(31), GHz
      - at least 4.3
-     - 5.091
-     - 4.445
-     - 4.378
-     - 5.619
-     - 5.618
+     - 5.070
+     - 4.470
+     - 4.376
+     - 5.556
+     - 5.645
      - cal, extracted core
    * - Largest code step
      - at most 2.5 %
-     - 2.32 %
-     - 2.39 %
-     - 2.28 %
+     - 2.33 %
+     - 2.41 %
+     - 2.30 %
      - 2.27 %
-     - 2.24 %
+     - 2.25 %
      - cal, extracted core
    * - Start-up to 90 % of amplitude, ns
      - at most 1.0
-     - 0.510
+     - 0.511
      - 0.621
-     - 0.629
-     - 0.405
+     - 0.628
+     - 0.406
      - 0.436
      - tx, extracted core
    * - Peak into 50 ohm, mV
      - at least 100
-     - 161.8
-     - 112.0
-     - 127.2
-     - 213.8
-     - 186.0
+     - 162.9
+     - 110.6
+     - 125.0
+     - 212.6
+     - 185.9
      - tx, extracted core
    * - Correlation of '1' and '0' pulses
      - -1.0 to -0.9
-     - -0.9841
-     - -0.9973
-     - -0.9957
+     - -0.9938
+     - -0.9949
+     - -0.9970
      - -0.9998
-     - -0.9997
+     - -0.9994
      - tx, extracted core
    * - Energy per pulse at 50 Mpulse/s, pJ
      - at most 80 (tt)
      - 79.7
-     - 68.0
-     - 72.5
+     - 68.2
+     - 72.6
      - 92.0
      - 88.9
      - tx, extracted core
@@ -386,11 +386,11 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 2.156
      - 2.264
      - 1.984
-     - 1.930
+     - 1.931
      - tx, extracted core
    * - Ring crossings in the shortest burst
      - 
-     - 14
+     - 13
      - 13
      - 14
      - 14
@@ -398,19 +398,19 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - tx, extracted core
    * - Carrier shift, six cycles one half period earlier
      - 
-     - 0.17 %
+     - 0.03 %
      - 
-     - 0.26 %
-     - -0.52 %
+     - 0.28 %
+     - -0.58 %
      - 
      - tx, extracted core
    * - Supply current between bursts, uA
      - 
-     - 321
-     - 460
-     - 457
-     - 499
-     - 574
+     - 322
+     - 458
+     - 453
+     - 497
+     - 582
      - tx, extracted core
    * - Disabled current at 70 C, uA (stretch)
      - at most 1
@@ -422,23 +422,23 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - idle, extracted core
    * - Continuous frequency at the model's pick, 10 div periods, GHz
      - 
-     - 4.022
-     - 4.001
-     - 4.031
-     - 4.028
-     - 4.000
+     - 3.992
+     - 4.030
+     - 4.026
+     - 3.972
+     - 4.023
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
-     - 0.09 %
      - 0.16 %
      - 0.22 %
-     - 0.14 %
-     - 0.36 %
+     - 0.29 %
+     - 0.08 %
+     - 0.30 %
      - cal, model and extracted core
    * - Driver tail current, mA
      - 
-     - 6.80
+     - 6.79
      - 5.68
      - 5.94
      - 7.38
@@ -457,13 +457,13 @@ Both benches run blep_cal's search on the frequency that it counts, 32 times div
 measured on blep_tx at each code that the search visits. The cal bench runs every code until
 div's third edge after the ring has settled and counts the ring cycles in div's first whole
 period there. It is 32 at every code at every corner, and the frequency that blep_cal counts
-lies from 0.26 % under to 0.12 % over the continuous frequency, which is taken over the ring's
+lies from 0.23 % under to 0.14 % over the continuous frequency, which is taken over the ring's
 first cycles.
 
 The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
-corner covers 3.7 to 4.3 GHz: f(0) is at most 3.607 GHz (fast_hot, 2.5 % to spare) and f(31) at
-least 4.378 GHz (slow_cold, 1.8 % to spare). The DAC's PMOS diode is degenerated by a poly
-resistor, so the table bends upwards and its temperature and corner spread is smaller than the
+corner covers 3.7 to 4.3 GHz: f(0) is at most 3.623 GHz (fast_hot, 2.1 % to spare) and f(31) at
+least 4.376 GHz (slow_cold, 1.8 % to spare). The DAC's PMOS diode is degenerated by a poly
+resistor with a triode PMOS across it, so the table bends upwards and its temperature and corner spread is smaller than the
 second cut's (section 9).
 
 .. image:: frequency_code.png
@@ -501,7 +501,7 @@ within 10 dB of it.
 The following table gives the 64-pulse figures of the model (cal bench, model with parameters
 from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
 the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
-`signoff sim` at the five corners on commit 0ee3b5b.
+the CI run of commit 7f3d597.
 
 .. list-table::
    :header-rows: 1
@@ -522,53 +522,51 @@ the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudge
      - 5
    * - Centre of the -10 dB band, GHz
      - 3.7 to 4.3
-     - 4.008
-     - 3.936
      - 3.984
-     - 4.067
-     - 4.076
+     - 3.960
+     - 3.976
+     - 4.011
+     - 4.091
    * - -10 dB bandwidth, GHz
      - at least 0.5
-     - 0.857
      - 0.856
-     - 0.799
-     - 0.802
+     - 0.852
+     - 0.798
+     - 0.800
      - 0.839
    * - Lower -10 dB edge, GHz
      - at least 3.1
-     - 3.580
-     - 3.508
-     - 3.585
-     - 3.666
-     - 3.657
+     - 3.556
+     - 3.534
+     - 3.577
+     - 3.611
+     - 3.672
    * - Upper -10 dB edge, GHz
      - at most 10.6
-     - 4.437
-     - 4.364
-     - 4.384
-     - 4.469
-     - 4.496
+     - 4.412
+     - 4.386
+     - 4.375
+     - 4.411
+     - 4.511
    * - Model's burst carrier, GHz
      - 
-     - 4.007
-     - 3.944
-     - 4.012
-     - 4.053
-     - 4.055
+     - 3.977
+     - 3.968
+     - 4.004
+     - 4.009
+     - 4.071
    * - -10 dB band of the tx bench's 8 bursts, GHz
      - 
-     - 0.918
-     - 0.994
-     - 1.104
-     - 0.853
-     - 0.934
+     - 0.912
+     - 1.005
+     - 1.124
+     - 0.858
+     - 0.935
 
 The model's own search runs on the continuous table and the benches' search on the frequency
-that blep_cal counts, which lie within 0.3 % of each other. Both pick the same code except at slow_cold, where the
-model picks code 22 and the benches code 21, the two lying on either side of 4.0 GHz. The model's
-burst carrier lies 0.4 to 1.4 % below the transistors' (tx bench) at the corners where both
-picked the same code. The transistor
-bursts' band is 7 to 37 % wider than the model's, because the driver's tails switch on with
+that blep_cal counts, which lie within 0.3 % of each other, and both pick the same code at every
+corner. The model's burst carrier lies 0.4 to 1.4 % below the transistors' (tx bench). The
+transistor bursts' band is 7 to 41 % wider than the model's, because the driver's tails switch on with
 ring_en, before the ring's first crossing, and the step that enters the tank then is a
 precursor that the model does not carry. The 64-pulse spectrum at typical is shown below
 against the 3.1 to 10.6 GHz band.
@@ -669,8 +667,10 @@ At ff_1v9_hot fast transistors meet the poly resistor's high corner, and f(0) li
 2.1 % (one standard deviation) at fast_hot and 0.8 % at slow_cold, so two fast_hot samples start
 0.2 % above 3.7 GHz, and every slow_cold sample ends above 4.3 GHz.
 
-The whole transmitter was run at the same four crossings (`make tx-crossings`, cal and tx
-benches, extracted core, signoff sim of sweeps/tx_crossings.toml on the tree of commit 37e6172).
+The whole transmitter was run at the same four crossings (cal and tx benches, extracted core,
+signoff sim of sweeps/tx_crossings.toml on the tree of commit 37e6172, whose cal rows now stand in
+sweeps/prescaler_codes.toml, so that `make prescaler-codes` runs the cal bench and `make
+tx-crossings` the tx bench).
 The following table gives the search and the bursts there.
 
 .. list-table::
@@ -960,11 +960,10 @@ met, not measured, or not built.
        the window and the rest is gate delay, and the model's bandwidth stays at 0.616 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
    * - Bench time
-     - CI takes 59 minutes and 102 CPU minutes on 2 cores (commit c8c975f) and 41 minutes and
-       100 CPU minutes on 8 (eee2301) against the 30 minutes aimed at. cal took 4.4 to 6.0 CPU
-       minutes a corner, tx 2.3 to 3.6 and core.toml's bench 2.3 to 3.9, within 8, 6 and 4; in
-       earlier runs where more simulations shared the machine cal took up to 14 and tx up to 7.7
-       (README section 1).
+     - Since every code of the cal sweep runs until div's third edge, CI took 115 minutes and
+       186 CPU minutes on 2 cores (commit bb21248) and 63 minutes and 211 CPU minutes on 8
+       (6db78a5), over the 110 minutes and 200 CPU minutes allowed and the 30 minutes aimed at
+       (README section 1, signoff/pending).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

@@ -289,7 +289,7 @@ The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4 have no row yet.
      - At ff, 1.9 V, 70 C, high R and C the table started at 4.114 GHz.
      - medium
      - R1 384 ohm with a 49/1 um triode PMOS across it.
-     - make core-sweeps and make tx-crossings at ff_1v9_hot.
+     - make core-sweeps, prescaler-codes and tx-crossings at ff_1v9_hot.
    * - R19
      - The benches fed ibias outside the sensed supply, so the energy and disabled figures
        missed the host's reference current.

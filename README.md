@@ -31,32 +31,31 @@ the calibration sequence and timing, the pins, the crossings and mismatch result
 and application notes. The core (ring, DAC, starving mirror and its decoupling) is drawn
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
-of every row of the specification at the five locked corners. The cal and tx rows come from
-`signoff sim signoff/blep.toml cal tx` at the five corners on commit 0ee3b5b, where the
-prescaler divides by 32 at every code and both benches search on what blep_cal counts. The
-other rows come from `signoff run` of both configurations in `bash .ci/run` on a fresh clone of
-commit eee2301 (2026-12-22, this machine), whose benches and blocks 0ee3b5b left unchanged; the
-idle bench at the five corners on 0ee3b5b gives the same figures to the digits shown.
+of every row of the specification at the five locked corners. The blep.toml rows come from
+`signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone of commit 7f3d597
+(2026-12-23, this machine, all 8 cores), and core.toml's range_high from `signoff sim
+signoff/core.toml core` at the five corners on the tree of commit 37e6172, whose core 7f3d597
+left unchanged. The logic and flow rows, from the same CI run, equal those of eee2301.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
 | function_tt, function (tx.errors) | 0 | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
-| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.062 | 3.959 | 3.991 | 4.091 | 4.087 | met | tx, extracted core |
-| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.069 | 2.851 | 2.715 | 3.285 | 3.607 | met | cal, extracted core |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.091 | 4.445 | 4.378 | 5.619 | 5.618 | met | cal, extracted core |
-| step (cal.step_max_pct) | at most 2.5 % | 2.32 | 2.39 | 2.28 | 2.27 | 2.24 | met | cal, extracted core |
-| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.102 | 4.462 | 4.398 | 5.631 | 5.628 | met | core, extracted |
+| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.033 | 3.983 | 4.033 | 4.032 | 4.105 | met | tx, extracted core |
+| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.042 | 2.869 | 2.699 | 3.237 | 3.623 | met | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.070 | 4.470 | 4.376 | 5.556 | 5.645 | met | cal, extracted core |
+| step (cal.step_max_pct) | at most 2.5 % | 2.33 | 2.41 | 2.30 | 2.27 | 2.25 | met | cal, extracted core |
+| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.078 | 4.485 | 4.392 | 5.560 | 5.652 | met | core, extracted |
 | dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.870 (worst) | | | | | met | dac, schematic |
-| startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.621 | 0.629 | 0.405 | 0.436 | met | tx, extracted core |
-| peak (tx.peak_mv) | at least 100 mV | 161.8 | 112.0 | 127.2 | 213.8 | 186.0 | met | tx, extracted core |
-| correlation (tx.corr) | -1.0 to -0.9 | -0.9841 | -0.9973 | -0.9957 | -0.9998 | -0.9997 | met | tx, extracted core |
-| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 4.008 | 3.936 | 3.984 | 4.067 | 4.076 | met | cal, model |
-| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.857 | 0.856 | 0.799 | 0.802 | 0.839 | met | cal, model |
-| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.580 | 3.508 | 3.585 | 3.666 | 3.657 | met | cal, model |
-| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.437 | 4.364 | 4.384 | 4.469 | 4.496 | met | cal, model |
-| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.16 | 0.22 | 0.14 | 0.36 | met | cal, model and extracted core |
+| startup (tx.settle_ns) | at most 1.0 ns | 0.511 | 0.621 | 0.628 | 0.406 | 0.436 | met | tx, extracted core |
+| peak (tx.peak_mv) | at least 100 mV | 162.9 | 110.6 | 125.0 | 212.6 | 185.9 | met | tx, extracted core |
+| correlation (tx.corr) | -1.0 to -0.9 | -0.9938 | -0.9949 | -0.9970 | -0.9998 | -0.9994 | met | tx, extracted core |
+| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.984 | 3.960 | 3.976 | 4.011 | 4.091 | met | cal, model |
+| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.856 | 0.852 | 0.798 | 0.800 | 0.839 | met | cal, model |
+| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.556 | 3.534 | 3.577 | 3.611 | 3.672 | met | cal, model |
+| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.412 | 4.386 | 4.375 | 4.411 | 4.511 | met | cal, model |
+| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.16 | 0.22 | 0.29 | 0.08 | 0.30 | met | cal, model and extracted core |
 | prescaler_codes (cal.div_miscount_codes), own row | 0 | 0 | 0 | 0 | 0 | 0 | met | cal, extracted core |
-| energy (tx.energy_pj) | at most 80 pJ, typical | 79.7 | 68.0 | 72.5 | 92.0 | 88.9 | met | tx, extracted core |
+| energy (tx.energy_pj) | at most 80 pJ, typical | 79.7 | 68.2 | 72.6 | 92.0 | 88.9 | met | tx, extracted core |
 | energy_100 (tx.energy100_pj), stretch | at most 80 pJ, typical | 72.3 | | | | | met | tx, extracted core |
 | disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 10.5 | 9.54 | 9.54 | 16.2 | 16.2 | missed | idle, extracted core |
 | logic_bench (logic.failures) | 0 | 0 of 264 checks | | | | | met | logic, model, Icarus |
@@ -65,12 +64,12 @@ idle bench at the five corners on 0ee3b5b gives the same figures to the digits s
 | setup_fast, hold_fast (flow) | at least 0 ns | 2.713, 0.196 | | | | | met | flow, routed blep_cal |
 | routing (flow.route_violations) | 0 | 0 | | | | | met | flow, routed blep_cal |
 
-The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.918,
-0.994, 1.104, 0.853 and 0.934 GHz at the five corners, against the model's 0.799 to 0.857 GHz
+The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.912,
+1.005, 1.124, 0.858 and 0.935 GHz at the five corners, against the model's 0.798 to 0.856 GHz
 (datasheet section 6). The energy and the disabled current count the host's 10 uA reference
 current, which the benches now draw from the supply they measure. While en is low the macro
 still sinks it, so the disabled current misses its stretch goal at every corner. Two rows are
-met by less than 2 %: range_high at slow_cold (4.378 GHz, 1.8 %) and energy at typical
+met by less than 2 %: range_high at slow_cold (4.376 GHz, 1.8 %) and energy at typical
 (79.7 pJ, 0.4 %). Outside CI the prescaler miscounts at the lowest codes in 5 of 10 mismatch
 samples at fast_hot and divides at 1.1 x f(31) at slow_cold with 0.3 % to spare (datasheet
 section 10, signoff/pending).
@@ -133,8 +132,8 @@ The following table gives the make targets.
 | flow | blep_cal through the stock OpenROAD flow into build/flow, with its slack |
 | crossings | each block's shortest bench at the crossings of the ranges (outside CI) |
 | mismatch | the tx bench with 10 mismatch samples at typical and at fast_hot (outside CI) |
-| prescaler-codes | the cal bench's count of div at every code at three crossings and in 10 mismatch samples at fast_hot (outside CI) |
-| tx-crossings | the cal and tx benches at the four crossings of sweeps/tx_crossings.toml (outside CI) |
+| prescaler-codes | the cal bench's code range and count of div at every code at the four crossings and in 10 mismatch samples at fast_hot (outside CI) |
+| tx-crossings | the tx bench's search and bursts at the four crossings (outside CI) |
 | records | the model's 1024-pulse record and calibration at every corner, from the cal bench's parameters of a sign-off run (`RUN=build/signoff/blep`, outside CI) |
 
 `signoff run signoff/blep.toml` and `signoff run signoff/core.toml` run every bench at every
