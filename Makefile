@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := ring dac window glue driver shaper prescaler
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test tx cal logic flow layout crossings mismatch core-sweeps prescaler-codes tx-crossings records clean
+.PHONY: all netlist rtl test tx cal division logic flow layout crossings mismatch core-sweeps prescaler-codes tx-crossings records clean
 
 all: netlist rtl layout
 
@@ -96,6 +96,9 @@ cal: netlist rtl
 tx: netlist rtl
 	signoff sim signoff/blep.toml tx --corner $(CORNER)
 
+division: netlist rtl
+	signoff sim signoff/blep.toml division --corner $(CORNER)
+
 # ------------------------------------------------------------------------------
 # Long records, outside CI
 # ------------------------------------------------------------------------------
@@ -129,14 +132,15 @@ core-sweeps: layout
 	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot --samples 0 --out build/signoff/core_crossings -j 4
 	signoff sim sweeps/core_sweeps.toml core --corner slow_cold,fast_hot --samples 10 --out build/signoff/core_mismatch -j 6
 
-# code range and division at every code of blep_tx in calibration mode (cal
-# bench, extracted core) at the four crossings, and with 10 fixed-seed mismatch
-# samples at fast_hot
+# code range (cal bench) and division at every code (division bench) of blep_tx
+# in calibration mode, extracted core, at the four crossings, and division with
+# 10 fixed-seed mismatch samples at fast_hot
 TX_CROSSINGS := ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot
 
 prescaler-codes: netlist rtl layout
 	signoff sim sweeps/prescaler_codes.toml cal --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/prescaler_crossings -j 4
-	signoff sim sweeps/prescaler_codes.toml cal --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
+	signoff sim sweeps/prescaler_codes.toml division --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/prescaler_division -j 4
+	signoff sim sweeps/prescaler_codes.toml division --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
 
 # blep_tx's search and bursts (extracted core) at the four crossings; the cal
 # bench runs there in prescaler-codes

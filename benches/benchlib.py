@@ -16,9 +16,10 @@ sys.path.insert(0, ROOT)
 from scripts import measure                # noqa: E402
 from scripts.waveform import read_wrdata   # noqa: E402
 
-RATIO = 32
-SETTLE_NS = 2.5
+RATIO      = 32
+SETTLE_NS  = 2.5
 SWEEP_RUNS = 2
+STEP_BOUND = 1.03
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -100,9 +101,10 @@ def points(text):
 # Code sweep and search
 # ------------------------------------------------------------------------------
 
-def sweep_deck(settings, codes, name, first_stop_ns):
+def sweep_deck(settings, codes, name, first_stop_ns, divide):
     deck = write_deck(settings, "sweep.sp", name, {"first_stop": "%.4gn" % first_stop_ns,
-                                                      "settle_time": "%gn" % SETTLE_NS})
+                                                      "settle_time": "%gn" % SETTLE_NS,
+                                                      "divide": 1 if divide else 0})
     with open(deck) as source:
         text = source.read()
     loop = re.compile(r"^foreach k [\d ]+$", re.M)
@@ -113,19 +115,19 @@ def sweep_deck(settings, codes, name, first_stop_ns):
     return deck
 
 
-def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
-    """Each code asked, blep_tx in calibration mode: the continuous ring frequency, the
-    frequency that blep_cal counts (RATIO x div's), the ring cycles in div's first whole
-    period once the ring has settled, and where the next code's run may stop."""
+def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0, divide=True):
+    """Each code asked, blep_tx in calibration mode: the continuous ring frequency and where
+    the next code's run may stop, and with divide the frequency that blep_cal counts
+    (RATIO x div's) and the ring cycles in div's first whole period once the ring has settled."""
     codes = list(codes)
 
     # Interleaved groups run side by side, each code stopping on the code two below it,
     # since signoff runs the corners of a fault one after another
     groups = [group for group in (codes[start::SWEEP_RUNS] for start in range(SWEEP_RUNS)) if group]
     if len(groups) == 1:
-        decks = [sweep_deck(settings, codes, name, first_stop_ns)]
+        decks = [sweep_deck(settings, codes, name, first_stop_ns, divide)]
     else:
-        decks = [sweep_deck(settings, group, "%s%d" % (name, index), first_stop_ns)
+        decks = [sweep_deck(settings, group, "%s%d" % (name, index), first_stop_ns, divide)
                  for index, group in enumerate(groups)]
     with ThreadPoolExecutor(len(decks)) as pool:
         texts = list(pool.map(lambda deck: run_ngspice(settings, deck), decks))
@@ -137,6 +139,9 @@ def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
         frequency = row.get("f_ghz")
         if frequency is None or not math.isfinite(frequency) or frequency <= 0:
             raise BenchError("code %d has no frequency" % code)
+        result[code] = {"f_ghz": frequency, "stop_ns": row.get("stop_ns", math.nan)}
+        if not divide:
+            continue
         wave = read_wrdata(os.path.join(settings["dir"], "sweep_code%d.txt" % code))
         try:
             halves, edges = measure.div_periods(wave.time, wave["v(xtx.p1)"], wave["v(xtx.n1)"],
@@ -155,8 +160,7 @@ def sweep(settings, codes=range(32), name="sweep", first_stop_ns=20.0):
             counted = RATIO / 2 / (edges[1] - edges[0]) / 1e9
         else:
             counted = 0.0
-        result[code] = {"f_ghz": frequency, "counted_ghz": counted, "period": period,
-                        "stop_ns": row.get("stop_ns", math.nan)}
+        result[code].update(counted_ghz=counted, period=period)
     if sorted(result) != sorted(codes):
         raise BenchError("sweep gave codes %s, asked %s" % (sorted(result), sorted(codes)))
     return result
@@ -208,9 +212,18 @@ def search(settings):
         if not missing:
             return code, cal_ok, measured
 
-        # A higher code runs faster, so its div edges come before the nearest code's below
-        below = [key for key in measured if key < missing[0] and math.isfinite(measured[key]["stop_ns"])]
-        stop = measured[max(below)]["stop_ns"] if below else 20.0
+        # A higher code runs faster, so its div edges come before the nearest code's below.
+        # Below every measured code, each code down may slow the ring by STEP_BOUND at most.
+        timed = [key for key in measured if math.isfinite(measured[key]["stop_ns"])]
+        below = [key for key in timed if key < missing[0]]
+        above = [key for key in timed if key > missing[0]]
+        if below:
+            stop = measured[max(below)]["stop_ns"]
+        elif above:
+            nearest = min(above)
+            stop = min(30.0, 0.3 + (measured[nearest]["stop_ns"] - 0.3) * STEP_BOUND ** (nearest - missing[0]))
+        else:
+            stop = 20.0
         measured.update(sweep(settings, [missing[0]], "code%02d" % missing[0], stop))
     raise BenchError("search did not settle on measured codes")
 

@@ -11,12 +11,13 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benchlib import (RATIO, ROOT, BenchError, corner, cpu_minutes, divides, figure, largest_step_pct,
-                      pick_code, points, run_ngspice, sweep, write_deck, write_table)
+from benchlib import (RATIO, ROOT, BenchError, corner, cpu_minutes, figure, largest_step_pct, pick_code,
+                      points, run_ngspice, sweep, write_deck, write_table)
 from scripts import measure
 from scripts.waveform import read_wrdata
 
-PERIODS     = 10
+PERIODS     = 5
+RING_STOP_NS = 8.0
 START_HALFS = 8
 SETTLE      = 2e-9
 LOAD_OHM    = 50.0
@@ -38,7 +39,7 @@ def timed(label, step, *args):
 # ------------------------------------------------------------------------------
 
 def periods(settings, code, table_ghz, name):
-    """Ring start and frequency over ten div periods, blep_tx in calibration mode."""
+    """Ring start and frequency over PERIODS div periods, blep_tx in calibration mode."""
     stop = 0.5e-9 + SETTLE + (PERIODS + 0.75) * RATIO / (table_ghz * 1e9)
     deck = write_deck(settings, "periods.sp", name, {"code": code, "stop": "%.4gn" % (stop * 1e9)})
     run_ngspice(settings, deck)
@@ -47,7 +48,7 @@ def periods(settings, code, table_ghz, name):
 
 
 def ring_start(wave, vdd, name):
-    """Half periods in ns after ring enable, and the frequency in GHz over ten div periods."""
+    """Half periods in ns after ring enable, and the frequency in GHz over PERIODS div periods."""
     t = wave.time
     enable = measure.crossings(t, wave["v(xtx.ring_en)"], vdd / 2, "rise")
     if len(enable) != 1:
@@ -58,7 +59,7 @@ def ring_start(wave, vdd, name):
         raise BenchError("%s: %d ring crossings after enable" % (name, len(ring)))
     start = [(ring[0] - enable[0]) * 1e9] + list((ring[1:START_HALFS] - ring[:START_HALFS - 1]) * 1e9)
 
-    # Either direction may come first, so ten periods span 20 crossings. A
+    # Either direction may come first, so n periods span 2n crossings. A
     # prescaler that does not divide by 32 leaves the frequency unmeasured, and
     # the sweep's figures still stand.
     edges = measure.crossings(t, wave["v(div)"], vdd / 2)
@@ -221,21 +222,17 @@ def spectrum(record):
 def main():
     settings = corner()
 
-    # sweep, then the search on what blep_cal counts
-    swept = timed("sweep", sweep, settings)
+    # ring frequency at every code, then blep_cal's search on that table
+    swept = timed("sweep", sweep, settings, range(32), "sweep", RING_STOP_NS, False)
     table = {code: swept[code]["f_ghz"] for code in range(32)}
-    counted = {code: swept[code]["counted_ghz"] for code in range(32)}
     for code in range(32):
-        print("code %2d  %.4f GHz  counted %.4f GHz  ring cycles in a div period %s"
-              % (code, table[code], counted[code], swept[code]["period"]))
+        print("code %2d  %.4f GHz" % (code, table[code]))
     frequencies = [table[code] for code in range(32)]
 
     figure("f_min_ghz", min(frequencies))
     figure("f_max_ghz", max(frequencies))
     figure("step_max_pct", largest_step_pct(frequencies))
-    figure("div_miscount_codes", sum(1 for code in range(32) if not divides(swept[code])), 3)
-    write_table(settings, table)
-    code, _, cal_ok = pick_code(write_table(settings, counted, "counted.txt", "32 x div frequency"))
+    code, _, cal_ok = pick_code(write_table(settings, table))
     figure("code", code, 3)
     figure("search_cal_ok", cal_ok, 3)
 

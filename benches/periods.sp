@@ -1,4 +1,4 @@
-* periods.sp : blep_tx in calibration mode, ten prescaler periods at one code
+* periods.sp : blep_tx in calibration mode, prescaler periods at one code
 * ==============================================================================
 
 .param code=12
