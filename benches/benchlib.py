@@ -16,10 +16,11 @@ sys.path.insert(0, ROOT)
 from scripts import measure                # noqa: E402
 from scripts.waveform import read_wrdata   # noqa: E402
 
-RATIO      = 32
-SETTLE_NS  = 2.5
-SWEEP_RUNS = 2
-STEP_BOUND = 1.03
+RATIO        = 32
+SETTLE_NS    = 2.5
+SWEEP_RUNS   = 2
+STEP_BOUND   = 1.03
+RING_STOP_NS = 8.0
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -199,20 +200,20 @@ def pick_code(table_path):
 
 
 def search(settings):
-    """The search on what blep_cal counts, measuring only the codes that it visits.
+    """blep_cal's search on the continuous ring frequency, measuring only the codes it visits.
 
     Each pass runs the search on the codes measured so far and measures the first code it
     visits that has no figure yet, since every decision before that one rests on
     measured figures. The pick is final when the search visits no unmeasured code."""
     measured = {}
     for _ in range(33):
-        counted = {code: entry["counted_ghz"] for code, entry in measured.items()}
-        code, visits, cal_ok = pick_code(write_table(settings, counted, what="32 x div frequency"))
+        table = {code: entry["f_ghz"] for code, entry in measured.items()}
+        code, visits, cal_ok = pick_code(write_table(settings, table))
         missing = [visit for visit in visits if visit not in measured]
         if not missing:
             return code, cal_ok, measured
 
-        # A higher code runs faster, so its div edges come before the nearest code's below.
+        # A higher code runs faster, so its crossings come before the nearest code's below.
         # Below every measured code, each code down may slow the ring by STEP_BOUND at most.
         timed = [key for key in measured if math.isfinite(measured[key]["stop_ns"])]
         below = [key for key in timed if key < missing[0]]
@@ -221,10 +222,10 @@ def search(settings):
             stop = measured[max(below)]["stop_ns"]
         elif above:
             nearest = min(above)
-            stop = min(30.0, 0.3 + (measured[nearest]["stop_ns"] - 0.3) * STEP_BOUND ** (nearest - missing[0]))
+            stop = min(15.0, 0.3 + (measured[nearest]["stop_ns"] - 0.3) * STEP_BOUND ** (nearest - missing[0]))
         else:
-            stop = 20.0
-        measured.update(sweep(settings, [missing[0]], "code%02d" % missing[0], stop))
+            stop = RING_STOP_NS
+        measured.update(sweep(settings, [missing[0]], "code%02d" % missing[0], stop, False))
     raise BenchError("search did not settle on measured codes")
 
 

@@ -11,13 +11,12 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benchlib import (RATIO, ROOT, BenchError, corner, cpu_minutes, figure, largest_step_pct, pick_code,
-                      points, run_ngspice, sweep, write_deck, write_table)
+from benchlib import (RATIO, RING_STOP_NS, ROOT, BenchError, corner, cpu_minutes, figure, largest_step_pct,
+                      pick_code, points, run_ngspice, sweep, write_deck, write_table)
 from scripts import measure
 from scripts.waveform import read_wrdata
 
 PERIODS     = 5
-RING_STOP_NS = 8.0
 START_HALFS = 8
 SETTLE      = 2e-9
 LOAD_OHM    = 50.0

@@ -166,8 +166,7 @@ def main():
 
     code, cal_ok, measured = search(settings)
     for key in sorted(measured):
-        print("search: code %2d  counted %.4f GHz  ring %.4f GHz  ring cycles in a div period %s"
-              % (key, measured[key]["counted_ghz"], measured[key]["f_ghz"], measured[key]["period"]))
+        print("search: code %2d  %.4f GHz" % (key, measured[key]["f_ghz"]))
     print("search: code %d, cal_ok %d" % (code, cal_ok))
 
     # The 100 Mpulse/s symbols run at typical only

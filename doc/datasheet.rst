@@ -453,12 +453,11 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 3.12
      - cal, schematic
 
-Both benches run blep_cal's search on the frequency that it counts, 32 times div's frequency,
-measured on blep_tx at each code that the search visits. The cal bench runs every code until
-div's third edge after the ring has settled and counts the ring cycles in div's first whole
-period there. It is 32 at every code at every corner, and the frequency that blep_cal counts
-lies from 0.23 % under to 0.14 % over the continuous frequency, which is taken over the ring's
-first cycles.
+The tx bench runs blep_cal's search on the frequency that it counts, 32 times div's frequency,
+measured on blep_tx at each code that the search visits. The cal bench runs it on the continuous
+table, as the model does. The division bench runs every code until div's third edge after the
+ring has settled and counts the ring cycles in div's first whole period there. It is 32 at every
+code at every corner.
 
 The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
 corner covers 3.7 to 4.3 GHz: f(0) is at most 3.623 GHz (fast_hot, 2.1 % to spare) and f(31) at
@@ -491,7 +490,7 @@ unknown output after reset, in RTL and on the synthesised netlist (section 8).
 The spectrum is taken from the real-number model (model/blep_tx_model.sv), because a record of
 many pulses is too long for the transistor runs. At each corner the cal bench measures the
 code table of blep_tx in calibration mode (extracted core), the ring's first half periods and its
-frequency over 10 div periods at the picked code, the window after a sym edge, the driver's tail
+frequency over 5 div periods at the picked code, the window after a sym edge, the driver's tail
 current and the tank's capacitance, all on transistors. It writes them into the model's parameter
 file, runs blep_cal around the model for a whole calibration against the 16 MHz reference and
 then sends 64 BPSK pulses at 50 Mpulse/s with seeded data. scripts/spectrum.py takes the mean
@@ -669,8 +668,8 @@ At ff_1v9_hot fast transistors meet the poly resistor's high corner, and f(0) li
 
 The whole transmitter was run at the same four crossings (cal and tx benches, extracted core,
 signoff sim of sweeps/tx_crossings.toml on the tree of commit 37e6172, whose cal rows now stand in
-sweeps/prescaler_codes.toml, so that `make prescaler-codes` runs the cal bench and `make
-tx-crossings` the tx bench).
+sweeps/prescaler_codes.toml, so that `make prescaler-codes` runs the cal and division benches
+and `make tx-crossings` the tx bench).
 The following table gives the search and the bursts there.
 
 .. list-table::
@@ -719,8 +718,8 @@ div divides by 32 at every code. The search picks code 2, and the bursts there c
 3.442 GHz and f(31) of 5.430, 4.664 and 5.891 GHz, and div divides at every code at all four. The
 tx bench was not run with mismatch at the slow corners.
 
-Division over every code was run on this cut with the cal bench (`make prescaler-codes`,
-extracted core, commit 0ee3b5b). div holds 32 ring cycles a period at every code at
+Division over every code was run on this cut with the cal bench's sweep, which the division
+bench now runs (`make prescaler-codes`, extracted core, commit 0ee3b5b). div holds 32 ring cycles a period at every code at
 ff_1v7_hot, ss_1v9_cold and ff_1v9_cold. In the 10 fixed-seed mismatch samples at fast_hot, five
 samples miscount at their 1 to 7 lowest codes (33 to 68 ring cycles a period) and five divide at
 every code. In each sample the search on div's count still ends with cal_ok high, on codes 4 to

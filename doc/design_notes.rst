@@ -901,6 +901,14 @@ Resistor head off the mirror's comb
   vdd to pdeg.
   Fix: R1 is centred over the mirror's comb.
 
+CI over its time with division in the cal sweep
+  Cause: the cal sweep ran every code until div's third settled edge, 40 to 56 ring cycles, so
+  cal took 12 to 17 CPU minutes a corner, and the window fault, which reruns cal at the five
+  corners one after another, reached signoff's 60-minute time-out. CI did not end within 120
+  minutes.
+  Fix: division at every code has its own bench, and the cal sweep and the tx search read the
+  ring alone (section 13).
+
 9 Model and calibration logic flow
 ==================================
 
@@ -1874,3 +1882,39 @@ and 2 at ff_1v7_hot, ss_1v9_cold, ff_1v9_cold and ff_1v9_hot, each with cal_ok h
 4.063, 4.017, 4.056 and 4.126 GHz. At ff_1v9_hot the bursts run 2.2 % above the continuous ring
 at code 2 (4.038 GHz), so the carrier keeps 1.8 % to 4.2 GHz there. The tx bench was not run
 with mismatch at the slow corners.
+
+
+13 Division in its own bench
+============================
+
+The cal sweep had counted div at every code, so each code ran until div's third edge after the
+ring settled. div's edges come every 16 ring cycles from a phase set by the prescaler's held
+state, so that edge lies 40 to 56 ring cycles after the ring starts (about 52 at fast_hot,
+where the first edge comes 4 cycles in and falls before the settle time). The ring's frequency
+needs only its first 12 cycles. With `signoff sim` of commit 03dce51, two runs side by side,
+cal took 16.6 CPU minutes at tt (sweep 395 s on two threads, 10-period run 193 s) and 11.7 at
+slow_cold. tx at tt took 5.1 CPU minutes on both 768fb9a and 03dce51 run side by side, with the
+same figures, so the shunt of section 12 did not slow the benches.
+
+A profile of one code (tt, code 12, 20 ns) gave 6179 time points, 22 % of them rejected, 3.5
+Newton iterations a point and 70 % of the time in device evaluation. method=gear and bypass=1
+took as long (gear moved the frequency by 0.3 %), and a 7.5 or 10 ps cap instead of 5 ps
+gave more rejected points and no gain, so the time step is set by truncation error, not by the
+cap.
+
+The division check now runs in the division bench (benches/division.py), the old sweep at every
+code, and the prescaler_codes row reads its miscount_codes. The cal bench's sweep and the tx
+bench's search stop each code 0.3 ns after the ring's 24th crossing of the code before, and
+both run blep_cal's search on the continuous table, as the model does. The division bench
+still checks every code at every corner, so a prescaler that miscounts fails prescaler_codes
+instead of moving the search. The agreement run counts 5 div periods instead of 10.
+
+With seven simulations side by side on this machine (`signoff sim`, tree of commit 1e644a9),
+cal took 7.4, 6.3 and 6.8 CPU minutes at tt, slow_cold and fast_hot (sweep 167 and 146 s on two
+threads, 5-period run 99 and 85 s), and division 12.9, 14.3 and 14.4, with 0 miscounting codes at
+each. The cal tables and f_min, f_max, step and picked code at those corners equal the old
+bench's to every printed digit. model_error_pct reads 0.086, 0.192 and 0.269 % against 0.157,
+0.285 and 0.30 % over 10 periods, because the ring still creeps up over the longer run (section
+10). A division run at code 31 in the tx bench of 22 ns instead of 30 ns left only two rising
+div edges after 5 ns at slow_cold (errors 1), so it stays at 30 ns.
+

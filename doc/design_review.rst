@@ -39,7 +39,7 @@ The findings are listed in the order of their severity.
      - The sweep runs on blep_tx in calibration mode; the core configuration loads the core with
        its real next stages.
      - cal and tx benches sweep blep_tx; cal model_error_pct compares the model at the picked
-       code with blep_tx on transistors over 10 div periods (extracted core), at every corner.
+       code with blep_tx on transistors over 5 div periods (extracted core), at every corner.
    * - R3
      - A 1.7 ns window holds too few settled cycles for a six-cycle carrier.
      - high
@@ -284,7 +284,7 @@ The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4 have no row yet.
        code 6, cal_ok low.
      - high
      - Input inverters p 1.1, n 1.6 um; ckb inverter PMOS 2.5 um.
-     - cal div_miscount_codes; make prescaler-codes.
+     - division miscount_codes at every corner; make prescaler-codes.
    * - M15
      - At ff, 1.9 V, 70 C, high R and C the table started at 4.114 GHz.
      - medium
