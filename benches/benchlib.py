@@ -18,9 +18,14 @@ from scripts.waveform import read_wrdata   # noqa: E402
 
 RATIO        = 32
 SETTLE_NS    = 2.5
-SWEEP_RUNS   = 2
 STEP_BOUND   = 1.03
 RING_STOP_NS = 8.0
+
+# Two sweep runs side by side only where four or more cores are free to the bench. On two
+# cores signoff already runs two benches at once, and a third and fourth simulation there
+# raised cal's CPU time by 9 to 30 %.
+SWEEP_RUNS = 2 if len(os.sched_getaffinity(0)) >= 4 else 1
+
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1

@@ -453,11 +453,10 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 3.12
      - cal, schematic
 
-The tx bench runs blep_cal's search on the frequency that it counts, 32 times div's frequency,
-measured on blep_tx at each code that the search visits. The cal bench runs it on the continuous
-table, as the model does. The division bench runs every code until div's third edge after the
-ring has settled and counts the ring cycles in div's first whole period there. It is 32 at every
-code at every corner.
+The tx bench runs blep_cal's search on the continuous frequency, measured on blep_tx at each
+code that the search visits, and the cal bench runs it on the whole table, as the model does.
+The division bench runs every code until div's third edge after the ring has settled and counts
+the ring cycles in div's first whole period there. It is 32 at every code at every corner.
 
 The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
 corner covers 3.7 to 4.3 GHz: f(0) is at most 3.623 GHz (fast_hot, 2.1 % to spare) and f(31) at
@@ -562,9 +561,8 @@ the CI run of commit 7f3d597.
      - 0.858
      - 0.935
 
-The model's own search runs on the continuous table and the benches' search on the frequency
-that blep_cal counts, which lie within 0.3 % of each other, and both pick the same code at every
-corner. The model's burst carrier lies 0.4 to 1.4 % below the transistors' (tx bench). The
+The model's own search and the benches' searches run on the continuous table, and all pick the
+same code at every corner. The model's burst carrier lies 0.4 to 1.4 % below the transistors' (tx bench). The
 transistor bursts' band is 7 to 41 % wider than the model's, because the driver's tails switch on with
 ring_en, before the ring's first crossing, and the step that enters the tank then is a
 precursor that the model does not carry. The 64-pulse spectrum at typical is shown below

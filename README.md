@@ -127,12 +127,12 @@ The following table gives the make targets.
 |---|---|
 | all | netlists the leaves, builds the logic and draws the core |
 | test | measurement, spectrum, model and logic tests (pytest) |
-| tx, cal | the two command benches at one corner (`CORNER=tt` by default) through `signoff sim` |
+| tx, cal, division | the three command benches at one corner (`CORNER=tt` by default) through `signoff sim` |
 | logic | the logic bench around the model and the reset test |
 | flow | blep_cal through the stock OpenROAD flow into build/flow, with its slack |
 | crossings | each block's shortest bench at the crossings of the ranges (outside CI) |
 | mismatch | the tx bench with 10 mismatch samples at typical and at fast_hot (outside CI) |
-| prescaler-codes | the cal bench's code range and count of div at every code at the four crossings and in 10 mismatch samples at fast_hot (outside CI) |
+| prescaler-codes | the cal bench's code range and the division bench's count of div at every code at the four crossings, and the count in 10 mismatch samples at fast_hot (outside CI) |
 | tx-crossings | the tx bench's search and bursts at the four crossings (outside CI) |
 | records | the model's 1024-pulse record and calibration at every corner, from the cal bench's parameters of a sign-off run (`RUN=build/signoff/blep`, outside CI) |
 
@@ -150,12 +150,12 @@ The tree holds the following folders.
 | cells/ | xschem leaves: ring, dac, window, glue, driver, shaper, prescaler |
 | spice/ | core.spice (ring and DAC) and blep_tx.spice (every block) |
 | layout/ | core.tcl, the Magic script that draws the core, and plot.py |
-| benches/ | the cal and tx command benches, the dac, idle and core decks, block benches in blocks/ |
+| benches/ | the cal, division and tx command benches, the dac, idle and core decks, block benches in blocks/ |
 | model/ | the real-number model of blep_tx and its calibration and record testbench |
 | rtl/, tb/ | blep_cal.sv, its self-checking bench, reset tests and table search |
 | flow/ | the OpenROAD flow configuration, SDC and run script of blep_cal |
 | scripts/ | waveform and spectrum measurements, long records and plots, with tests in tests/ |
 | tests/ | measurement, model and logic tests, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
-| sweeps/ | the mismatch configuration run by make mismatch |
+| sweeps/ | the configurations of the mismatch and crossing runs made by make mismatch, core-sweeps, prescaler-codes and tx-crossings |
 | doc/ | datasheet, design review record, design notes and plots |
