@@ -264,8 +264,8 @@ cal falls at 39.8 us.
 ============================
 
 The following table gives the figures of the transmitter at the five corners after calibration.
-Each comes from `signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone of commit
-7f3d597 (2026-12-23, this machine, all 8 cores). The last column names the bench and the netlist: "extracted
+Each comes from `signoff run signoff/blep.toml` in `taskset -c 0,1 bash .ci/run` on a fresh clone
+of commit ed61e90 (2026-12-23, this machine, two cores). The last column names the bench and the netlist: "extracted
 core" means the drawn core's extracted netlist (capacitance only) with the other blocks on their
 schematics. Energy is judged at typical only, and the other corners are given for information. The
 energy and the currents count the host's reference current, which the benches draw from the supply
@@ -420,21 +420,21 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 16.2
      - 16.2
      - idle, extracted core
-   * - Continuous frequency at the model's pick, 10 div periods, GHz
+   * - Continuous frequency at the model's pick, 5 div periods, GHz
      - 
-     - 3.992
-     - 4.030
+     - 3.989
      - 4.026
-     - 3.972
-     - 4.023
+     - 4.022
+     - 3.971
+     - 4.024
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
-     - 0.16 %
-     - 0.22 %
-     - 0.29 %
-     - 0.08 %
-     - 0.30 %
+     - 0.09 %
+     - 0.14 %
+     - 0.19 %
+     - 0.10 %
+     - 0.27 %
      - cal, model and extracted core
    * - Driver tail current, mA
      - 
@@ -456,7 +456,9 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
 The tx bench runs blep_cal's search on the continuous frequency, measured on blep_tx at each
 code that the search visits, and the cal bench runs it on the whole table, as the model does.
 The division bench runs every code until div's third edge after the ring has settled and counts
-the ring cycles in div's first whole period there. It is 32 at every code at every corner.
+the ring cycles in div's first whole period there. It is 32 at every code at every corner, and
+the frequency that blep_cal counts lies from 0.23 % under to 0.14 % over the continuous
+frequency, which is taken over the ring's first cycles.
 
 The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
 corner covers 3.7 to 4.3 GHz: f(0) is at most 3.623 GHz (fast_hot, 2.1 % to spare) and f(31) at
@@ -957,10 +959,10 @@ met, not measured, or not built.
        the window and the rest is gate delay, and the model's bandwidth stays at 0.616 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
    * - Bench time
-     - Since every code of the cal sweep runs until div's third edge, CI took 115 minutes and
-       186 CPU minutes on 2 cores (commit bb21248) and 63 minutes and 211 CPU minutes on 8
-       (6db78a5), over the 110 minutes and 200 CPU minutes allowed and the 30 minutes aimed at
-       (README section 1, signoff/pending).
+     - CI took 89 minutes and 161 CPU minutes on 2 cores (commit ed61e90), within the 110
+       minutes and 200 CPU minutes allowed and over the 30 minutes aimed at. The division bench
+       takes 7.8 to 11.8 CPU minutes a corner, and core.toml's bench 4.08 at typical, over its
+       ceiling of 4 (README section 1, signoff/pending).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

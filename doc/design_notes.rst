@@ -1918,3 +1918,13 @@ bench's to every printed digit. model_error_pct reads 0.086, 0.192 and 0.269 % a
 10). A division run at code 31 in the tx bench of 22 ns instead of 30 ns left only two rising
 div edges after 5 ns at slow_cold (errors 1), so it stays at 30 ns.
 
+On two cores signoff runs two benches at once, so the cal and division sweeps run their codes in
+one simulation there instead of two side by side. In the first 2-core CI run of these benches
+(commit 1e644a9, stopped in its spec group) cal took 6.2 to 6.7 CPU minutes beside tx runs,
+and in the second (fe9a95a, also stopped) 6.9 to 8.5 beside another cal with two sweep runs.
+`taskset -c 0,1 bash .ci/run` on a fresh clone of ed61e90 then took 5313 s and 160.6 CPU
+minutes: blep.toml's spec group passed 24 of 24 items in 3039 s and its faults 3 of 4 in 1667 s
+(window_fault, a listed miss), and core.toml passed. Per corner cal took 3.95 to 5.61, tx 2.86
+to 3.79, division 7.79 to 11.8 and core.toml's bench 2.6 to 4.1 CPU minutes (4.08 at tt). The
+blep.toml figures equal those of the CI run of 7f3d597, except the agreement figures above.
+

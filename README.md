@@ -32,10 +32,9 @@ and application notes. The core (ring, DAC, starving mirror and its decoupling) 
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
 of every row of the specification at the five locked corners. The blep.toml rows come from
-`signoff run signoff/blep.toml` in `bash .ci/run` on a fresh clone of commit 7f3d597
-(2026-12-23, this machine, all 8 cores), and core.toml's range_high from `signoff sim
-signoff/core.toml core` at the five corners on the tree of commit 37e6172, whose core 7f3d597
-left unchanged. The logic and flow rows, from the same CI run, equal those of eee2301.
+`signoff run signoff/blep.toml` and core.toml's range_high from `signoff run signoff/core.toml`,
+both in `taskset -c 0,1 bash .ci/run` on a fresh clone of commit ed61e90 (2026-12-23, this
+machine, two cores). The logic and flow rows equal those of eee2301.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
@@ -53,8 +52,8 @@ left unchanged. The logic and flow rows, from the same CI run, equal those of ee
 | bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.856 | 0.852 | 0.798 | 0.800 | 0.839 | met | cal, model |
 | band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.556 | 3.534 | 3.577 | 3.611 | 3.672 | met | cal, model |
 | band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.412 | 4.386 | 4.375 | 4.411 | 4.511 | met | cal, model |
-| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.16 | 0.22 | 0.29 | 0.08 | 0.30 | met | cal, model and extracted core |
-| prescaler_codes (cal.div_miscount_codes), own row | 0 | 0 | 0 | 0 | 0 | 0 | met | cal, extracted core |
+| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.14 | 0.19 | 0.10 | 0.27 | met | cal, model and extracted core |
+| prescaler_codes (division.miscount_codes), own row | 0 | 0 | 0 | 0 | 0 | 0 | met | division, extracted core |
 | energy (tx.energy_pj) | at most 80 pJ, typical | 79.7 | 68.2 | 72.6 | 92.0 | 88.9 | met | tx, extracted core |
 | energy_100 (tx.energy100_pj), stretch | at most 80 pJ, typical | 72.3 | | | | | met | tx, extracted core |
 | disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 10.5 | 9.54 | 9.54 | 16.2 | 16.2 | missed | idle, extracted core |
@@ -88,6 +87,8 @@ benches and figures as 91e44af, whose .ci/run counts its CPU time in its own she
 | `bash .ci/run` (four simulations side by side) | 91e44af | 8 | 2554 s (43 min) | 102 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `taskset -c 0,1 bash .ci/run` | 676ed58 | 2 | 5288 s (88 min) | 158 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `taskset -c 2-7 bash .ci/run` | 676ed58 | 6 | 4527 s (75 min) | 210 min | SIGNOFF OPEN | SIGNOFF PASS |
+| `bash .ci/run` | 03dce51 | 8 | 8088 s (135 min) | 479 min | SIGNOFF FAIL | SIGNOFF PASS |
+| `taskset -c 0,1 bash .ci/run` | ed61e90 | 2 | 5313 s (89 min) | 161 min | SIGNOFF OPEN | SIGNOFF PASS |
 
 On eee2301 and c8c975f, blep.toml passed 22 of 23 spec items (model_agreement fails at fast_hot
 and stands in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The runs printed
@@ -108,6 +109,16 @@ The following table gives the CPU minutes a corner that the benches printed.
 
 The two runs of 676ed58 printed `ci: cpu 0.0 min`, because that .ci/run called times in a pipe,
 which runs it in a child shell.
+
+From bb21248 to 03dce51 the cal sweep counted div at every code, so cal took 11 to 17 CPU minutes
+a corner, and the window fault, which runs cal at the five corners one after another, reached
+signoff's 60-minute time-out. In the run of 03dce51 the shaper fault timed out as well, so
+blep.toml failed. From ed61e90 the division bench counts div at every code, and the cal sweep
+and the tx search read the ring alone, one simulation at a time on two cores. That run passed 24
+of 24 spec items in 3039 s and 3 of 4 faults in 1667 s (window_fault, a listed miss), and
+printed `ci: cpu 160.6 min (user 159.1, system 1.5), limit 200`. cal took 3.95 to 5.61, tx 2.86
+to 3.79, division 7.79 to 11.8 and core.toml's bench 2.6 to 4.1 CPU minutes a corner. CI still
+misses its aim of 30 minutes (signoff/pending, bench_time).
 
 ## 2 Set-up
 
