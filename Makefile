@@ -105,7 +105,7 @@ division: netlist rtl
 
 # every block's shortest bench at the crossings of the supply, temperature,
 # process and passive ranges; make -j8 crossings runs them side by side
-CROSSINGS     := slow_cold fast_hot ff_1v7_hot ss_1v9_cold ff_1v9_cold ff_1v9_hot
+CROSSINGS     := slow_cold fast_hot ff_1v7_hot ss_1v9_cold ss_1v7_cold ff_1v9_cold ff_1v9_hot
 CROSS_BENCHES := ring_sweep driver prescaler prescaler_ring glue window
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b).$(c).log))
 
@@ -125,25 +125,28 @@ build/crossings/%.log: netlist
 mismatch: netlist rtl
 	signoff sim sweeps/mismatch.toml tx --corner tt,fast_hot --samples 10 --out build/signoff/mismatch
 
-# the drawn core's code sweep at the crossings ff, 1.7 V, 70 C, ss, 1.9 V, 0 C
-# and ff, 1.9 V, 0 C and 70 C with high R and C, and with 10 fixed-seed
-# mismatch samples at slow_cold and fast_hot
+# crossings of sweeps/core_sweeps.toml and sweeps/prescaler_codes.toml; the
+# bursts at ss_1v7_cold hold fewer than six whole cycles, so the tx bench runs
+# at the other four
+CAL_CROSSINGS := ff_1v7_hot,ss_1v9_cold,ss_1v7_cold,ff_1v9_cold,ff_1v9_hot
+TX_CROSSINGS  := ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot
+
+# the drawn core's code sweep at the five crossings of sweeps/core_sweeps.toml,
+# and with 10 fixed-seed mismatch samples at slow_cold and fast_hot
 core-sweeps: layout
-	signoff sim sweeps/core_sweeps.toml core --corner ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot --samples 0 --out build/signoff/core_crossings -j 4
+	signoff sim sweeps/core_sweeps.toml core --corner $(CAL_CROSSINGS) --samples 0 --out build/signoff/core_crossings -j 5
 	signoff sim sweeps/core_sweeps.toml core --corner slow_cold,fast_hot --samples 10 --out build/signoff/core_mismatch -j 6
 
 # code range (cal bench) and division at every code (division bench) of blep_tx
-# in calibration mode, extracted core, at the four crossings, and division with
+# in calibration mode, extracted core, at the five crossings, and division with
 # 10 fixed-seed mismatch samples at fast_hot
-TX_CROSSINGS := ff_1v7_hot,ss_1v9_cold,ff_1v9_cold,ff_1v9_hot
-
 prescaler-codes: netlist rtl layout
-	signoff sim sweeps/prescaler_codes.toml cal --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/prescaler_crossings -j 4
-	signoff sim sweeps/prescaler_codes.toml division --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/prescaler_division -j 4
+	signoff sim sweeps/prescaler_codes.toml cal --corner $(CAL_CROSSINGS) --samples 0 --out build/signoff/prescaler_crossings -j 5
+	signoff sim sweeps/prescaler_codes.toml division --corner $(CAL_CROSSINGS) --samples 0 --out build/signoff/prescaler_division -j 5
 	signoff sim sweeps/prescaler_codes.toml division --corner fast_hot --samples 10 --out build/signoff/prescaler_mismatch -j 6
 
-# blep_tx's search and bursts (extracted core) at the four crossings; the cal
-# bench runs there in prescaler-codes
+# blep_tx's search and bursts (extracted core) at four crossings; the cal bench
+# runs there in prescaler-codes
 tx-crossings: netlist rtl layout
 	signoff sim sweeps/tx_crossings.toml tx --corner $(TX_CROSSINGS) --samples 0 --out build/signoff/tx_crossings_tx -j 4
 

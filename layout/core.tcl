@@ -130,12 +130,10 @@ set mirror        [lindex [devices_with dac {pbias pbias pdeg vdd}] 0]
 set mirror_w      [size dac $mirror W]
 set mirror_l      [size dac $mirror L]
 set pullup_w      [size dac [lindex [devices_with dac {pbias en vdd vdd}] 0] W]
-set degen         [lindex [devices_with dac {pdeg vdd vss}] 0]
+set degen         [lindex [devices_with dac {pdeg vss vdd vdd}] 0]
+set degen_w       [size dac $degen W]
 set degen_l       [size dac $degen L]
-set shunt         [lindex [devices_with dac {pdeg vss vdd vdd}] 0]
-set shunt_w       [size dac $shunt W]
-set shunt_l       [size dac $shunt L]
-set shunt_nf      [size dac $shunt nf]
+set degen_nf      [size dac $degen nf]
 set mims          [devices_with dac {vdd pbias}]
 set mim_w         [size dac [lindex $mims 0] W]
 set mim_l         [size dac [lindex $mims 0] L]
@@ -1243,23 +1241,11 @@ set row_right [expr {[dict get $pullup x2] + 1.4}]
 lassign [dict get $pullup comb] x1 y1 x2 y2
 rect metal1 $x1 $y1 $x2 [expr {$vdd_y + 0.5}]
 
-# R1 above the rail, drawn by the kit's generator with its guard ring and
-# centred over the mirror's comb: the lower head on the rail, the upper head
-# down to the comb on metal2.  The generator puts the cell's corner at the
-# box, the heads' centre 3.43 um right of it, the lower head from 0.63 to
-# 2.67 um up and the upper head's centre 3.64 um plus L up.
+# M103's drains land on metal2 at the middle of the mirror's source comb
 lassign [dict get $mirror_dev comb] x1 y1 x2 y2
 set drop_x [expr {($x1 + $x2) / 2}]
 set comb_y [expr {($y1 + $y2) / 2}]
-set res_x  [expr {$drop_x - 3.43}]
-set res_y  [expr {$vdd_y + 3.0}]
-box ${res_x}um ${res_y}um ${res_x}um ${res_y}um
-magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xr1 l $degen_l
-rect metal1 [expr {$drop_x - 0.5}] [expr {$vdd_y + 0.5}] [expr {$drop_x + 0.5}] [expr {$res_y + 1.0}]
-set head_y [expr {$res_y + 3.64 + $degen_l}]
-via1 $drop_x $head_y v
 via1 $drop_x $comb_y h
-wire metal2 0.26 $drop_x $comb_y $drop_x $head_y
 rect metal1 [expr {$top_right - 1.0}] [expr {$vdd_y - 0.5}] $row_right [expr {$vdd_y + 0.5}]
 tap n [expr {$top_right + 0.6}] $row_right [expr {$vdd_y + 0.6}]
 rect metal1 [expr {$top_right - 1.0}] [expr {$vdd_y + 0.4}] $row_right [expr {$vdd_y + 0.7}]
@@ -1292,30 +1278,30 @@ via2 $en_up $en_y h
 wire metal2 0.3 [lindex $en_xs 0] $en_y $en_up $en_y
 
 # ------------------------------------------------------------------------------
-# Shunt across R1, right of the pull-up
+# Degeneration, right of the pull-up
 # ------------------------------------------------------------------------------
 
 # Sources up to the rail, gate bar down onto the array's top tap (vss), drains
-# on metal2 over to the mirror's source comb at R1's drop.
+# on metal2 over to the mirror's source comb.
 set x [expr {$row_right + 2.0}]
-set shunt_bar [expr {$y0 + 6.0}]
-set shunt_dev [mos p $x $y0 [expr {double($shunt_w) / $shunt_nf}] $shunt_l $shunt_nf bottom [list $shunt_bar]]
-lassign [dict get $shunt_dev comb] x1 y1 x2 y2
+set degen_bar [expr {$y0 + 6.0}]
+set degen_dev [mos p $x $y0 [expr {double($degen_w) / $degen_nf}] $degen_l $degen_nf bottom [list $degen_bar]]
+lassign [dict get $degen_dev comb] x1 y1 x2 y2
 rect metal1 $x1 $y1 $x2 [expr {$vdd_y + 0.5}]
 
-lassign [dict get $shunt_dev gate] x1 y1 x2 y2
+lassign [dict get $degen_dev gate] x1 y1 x2 y2
 set gx [expr {($x1 + $x2) / 2}]
 set array_tap_y [expr {$array_y + $rows * $unit_dy - 0.71}]
 rect metal1 [expr {$gx - 0.115}] [expr {$array_tap_y + 0.09}] [expr {$gx + 0.115}] $y2
 
-set shunt_x [expr {[dict get $shunt_dev x1] - 0.8}]
-lassign [lindex [dict get $shunt_dev bbars] 0] x1 y1 x2 y2
-rect metal2 [expr {$shunt_x - 0.13}] $y1 $x2 $y2
-wire metal2 0.26 $shunt_x $shunt_bar $shunt_x $comb_y
-wire metal2 0.26 $shunt_x $comb_y $drop_x $comb_y
+set degen_x [expr {[dict get $degen_dev x1] - 0.8}]
+lassign [lindex [dict get $degen_dev bbars] 0] x1 y1 x2 y2
+rect metal2 [expr {$degen_x - 0.13}] $y1 $x2 $y2
+wire metal2 0.26 $degen_x $degen_bar $degen_x $comb_y
+wire metal2 0.26 $degen_x $comb_y $drop_x $comb_y
 
-set xt [expr {[dict get $shunt_dev x2] + 0.7}]
-vtap n [expr {$xt-0.205}] [expr {$xt+0.205}] [expr {$y0 + 0.3}] [expr {$y0 + $shunt_w / $shunt_nf - 0.3}]
+set xt [expr {[dict get $degen_dev x2] + 0.7}]
+vtap n [expr {$xt-0.205}] [expr {$xt+0.205}] [expr {$y0 + 0.3}] [expr {$y0 + $degen_w / $degen_nf - 0.3}]
 rect metal1 [expr {$xt-0.115}] [expr {$y0 + 1.0}] [expr {$xt+0.115}] $vdd_y
 rect nwell $row_right [expr {$a1_y + $rail/2}] [expr {$xt + 0.8}] [expr {$vdd_y + 1.5}]
 

@@ -20,6 +20,7 @@ case $corner in
   # crossings of the specification's ranges, outside sign-off
   ff_1v7_hot)  process=ff rescap=res_high__cap_high     fetpar=ff respar=high cappar=high vdd=1.7 temp=70 ibias=9.5 ;;
   ss_1v9_cold) process=ss rescap=res_low__cap_low       fetpar=ss respar=low  cappar=low  vdd=1.9 temp=0  ibias=10.5 ;;
+  ss_1v7_cold) process=ss rescap=res_low__cap_low       fetpar=ss respar=low  cappar=low  vdd=1.7 temp=0  ibias=9.5 ;;
   ff_1v9_cold) process=ff rescap=res_high__cap_high     fetpar=ff respar=high cappar=high vdd=1.9 temp=0  ibias=10.5 ;;
   ff_1v9_hot)  process=ff rescap=res_high__cap_high     fetpar=ff respar=high cappar=high vdd=1.9 temp=70 ibias=10.5 ;;
   # any point as process:vdd:temp[:ibias], R and C following the process
