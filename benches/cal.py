@@ -235,19 +235,6 @@ def main():
     figure("code", code, 3)
     figure("search_cal_ok", cal_ok, 3)
 
-    # The table and the search stand without the model; a row on any model
-    # figure then has no value and fails.
-    try:
-        model_figures(settings, table, code)
-    except BenchError as error:
-        print("cal: model run stopped: %s" % error)
-        print("cal: model run stopped: %s" % error, file=sys.stderr)
-    figure("cpu_min", cpu_minutes(), 3)
-
-
-def model_figures(settings, table, code):
-    """Transistor runs at the picked code, then the model's record and its figures."""
-
     # transistor runs for the model
     search_freq, start = timed("periods", periods, settings, code, table[code], "periods%02d" % code)
     print("start: %s ns at code %d" % (" ".join("%.4f" % half for half in start), code))
@@ -294,6 +281,7 @@ def model_figures(settings, table, code):
     for key in ("window_ns", "tail_ma", "tank_l_nh", "tank_r_ohm", "tank_c_pf", "shaper_c_pf",
                 "driver_c_pf", "driver_r_ohm"):
         figure(key, values[key])
+    figure("cpu_min", cpu_minutes(), 3)
 
 
 if __name__ == "__main__":
