@@ -17,8 +17,8 @@ MHz reference.
 The ring's reset transistors hold each stage at a known, fully unbalanced state while the ring is
 disabled, and every device that would oppose them is switched off, so the ring itself draws
 nothing in the hold and every burst starts with the same carrier phase. The keep-alive on the
-starved rail, the bias network and the driver's restorers still draw 321 uA between bursts at
-typical and 449 to 630 uA at the other corners (tx bench, extracted core). The keep-alive holds
+starved rail, the bias network and the driver's restorers still draw 323 uA between bursts at
+typical and 455 to 600 uA at the other corners (tx bench, extracted core). The keep-alive holds
 the rail near its running voltage, and the first half period of a burst still runs 2.7 to 6.6 %
 long (block bench ring_burst.sp, schematic core at code 16).
 
@@ -253,8 +253,8 @@ Bursts are sent only while cal is low. The glue latches cal together with data a
 edge of sym, so a cal edge inside an open window neither starts nor cuts a burst.
 
 A calibration at typical is shown below (blep_cal around the model in the cal bench, `signoff
-run` in `bash .ci/run`, commit 7f3d597). The code takes the five trial values 16, 8, 12, 14 and
-13, then counts 12, 13 and 14, and settles on the pick (code 13).
+sim` on the tree of commit e055375). The code takes the five trial values 16, 8, 12, 14 and 15,
+then counts 13, 14 and 15, and settles on the pick (code 14).
 cal falls at 39.8 us.
 
 .. image:: cal_trace.png
@@ -264,8 +264,8 @@ cal falls at 39.8 us.
 ============================
 
 The following table gives the figures of the transmitter at the five corners after calibration.
-Each comes from `signoff run signoff/blep.toml` in `taskset -c 0,1 bash .ci/run` on a fresh clone
-of commit ed61e90 (2026-12-23, this machine, two cores). The last column names the bench and the netlist: "extracted
+Each comes from `signoff sim` of signoff/blep.toml at the five corners (cal, tx, division, idle
+and dac benches) on the tree of commit e055375. The last column names the bench and the netlist: "extracted
 core" means the drawn core's extracted netlist (capacitance only) with the other blocks on their
 schematics. Energy is judged at typical only, and the other corners are given for information. The
 energy and the currents count the host's reference current, which the benches draw from the supply
@@ -286,19 +286,19 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - Bench, netlist
    * - Carrier after calibration, GHz
      - 3.8 to 4.2
-     - 4.033
-     - 3.983
-     - 4.033
-     - 4.032
-     - 4.105
+     - 4.016
+     - 3.966
+     - 4.029
+     - 4.047
+     - 4.063
      - tx, extracted core
    * - Picked code
      - 
-     - 13
-     - 19
+     - 14
+     - 20
      - 22
-     - 10
-     - 5
+     - 11
+     - 6
      - tx and cal, extracted core
    * - cal_ok at the end of the search
      - 1
@@ -315,62 +315,62 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - 0
      - 0
      - 0
-     - cal, extracted core
+     - division, extracted core
    * - Lowest code frequency f(0), GHz
      - at most 3.7
-     - 3.042
-     - 2.869
-     - 2.699
-     - 3.237
-     - 3.623
+     - 2.976
+     - 2.804
+     - 2.690
+     - 3.190
+     - 3.514
      - cal, extracted core
    * - Highest code frequency f(31), GHz
      - at least 4.3
-     - 5.070
-     - 4.470
-     - 4.376
-     - 5.556
-     - 5.645
+     - 4.987
+     - 4.422
+     - 4.373
+     - 5.481
+     - 5.531
      - cal, extracted core
    * - Largest code step
      - at most 2.5 %
-     - 2.33 %
-     - 2.41 %
      - 2.30 %
+     - 2.40 %
+     - 2.31 %
      - 2.27 %
-     - 2.25 %
+     - 2.21 %
      - cal, extracted core
    * - Start-up to 90 % of amplitude, ns
      - at most 1.0
-     - 0.511
+     - 0.510
      - 0.621
      - 0.628
      - 0.406
-     - 0.436
+     - 0.437
      - tx, extracted core
    * - Peak into 50 ohm, mV
      - at least 100
-     - 162.9
-     - 110.6
-     - 125.0
-     - 212.6
-     - 185.9
+     - 163.7
+     - 111.9
+     - 125.6
+     - 213.5
+     - 185.6
      - tx, extracted core
    * - Correlation of '1' and '0' pulses
      - -1.0 to -0.9
-     - -0.9938
-     - -0.9949
-     - -0.9970
-     - -0.9998
-     - -0.9994
+     - -0.9972
+     - -0.9963
+     - -0.9972
+     - -0.9990
+     - -0.9995
      - tx, extracted core
    * - Energy per pulse at 50 Mpulse/s, pJ
      - at most 80 (tt)
-     - 79.7
-     - 68.2
+     - 79.9
+     - 68.0
      - 72.6
-     - 92.0
-     - 88.9
+     - 92.2
+     - 88.8
      - tx, extracted core
    * - Energy per pulse at 100 Mpulse/s, pJ (stretch)
      - at most 80 (tt)
@@ -382,10 +382,10 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - tx, extracted core
    * - Burst window, ns
      - 
-     - 2.078
+     - 2.079
      - 2.156
      - 2.264
-     - 1.984
+     - 1.985
      - 1.931
      - tx, extracted core
    * - Ring crossings in the shortest burst
@@ -398,19 +398,19 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - tx, extracted core
    * - Carrier shift, six cycles one half period earlier
      - 
-     - 0.03 %
+     - 
      - 
      - 0.28 %
-     - -0.58 %
+     - -0.57 %
      - 
      - tx, extracted core
    * - Supply current between bursts, uA
      - 
-     - 322
-     - 458
-     - 453
-     - 497
-     - 582
+     - 323
+     - 462
+     - 455
+     - 502
+     - 600
      - tx, extracted core
    * - Disabled current at 70 C, uA (stretch)
      - at most 1
@@ -422,23 +422,23 @@ A carrier shift is given only where a burst holds the 14 crossings it needs.
      - idle, extracted core
    * - Continuous frequency at the model's pick, 5 div periods, GHz
      - 
-     - 3.989
-     - 4.026
-     - 4.022
-     - 3.971
-     - 4.024
+     - 3.970
+     - 4.007
+     - 4.017
+     - 3.984
+     - 3.976
      - cal, extracted core
    * - Model against that frequency
      - at most 1.5 %
      - 0.09 %
-     - 0.14 %
-     - 0.19 %
-     - 0.10 %
-     - 0.27 %
+     - 0.15 %
+     - 0.22 %
+     - 0.11 %
+     - 0.30 %
      - cal, model and extracted core
    * - Driver tail current, mA
      - 
-     - 6.79
+     - 6.80
      - 5.68
      - 5.94
      - 7.38
@@ -457,14 +457,14 @@ The tx bench runs blep_cal's search on the continuous frequency, measured on ble
 code that the search visits, and the cal bench runs it on the whole table, as the model does.
 The division bench runs every code until div's third edge after the ring has settled and counts
 the ring cycles in div's first whole period there. It is 32 at every code at every corner, and
-the frequency that blep_cal counts lies from 0.23 % under to 0.14 % over the continuous
+the frequency that blep_cal counts lies from 0.25 % under to 0.14 % over the continuous
 frequency, which is taken over the ring's first cycles.
 
 The frequency against code at the five corners (cal bench, extracted core) is shown below. Every
-corner covers 3.7 to 4.3 GHz: f(0) is at most 3.623 GHz (fast_hot, 2.1 % to spare) and f(31) at
-least 4.376 GHz (slow_cold, 1.8 % to spare). The DAC's PMOS diode is degenerated by a poly
-resistor with a triode PMOS across it, so the table bends upwards and its temperature and corner spread is smaller than the
-second cut's (section 9).
+corner covers 3.7 to 4.3 GHz: f(0) is at most 3.514 GHz (fast_hot, 5.0 % to spare) and f(31) at
+least 4.373 GHz (slow_cold, 1.7 % to spare). The DAC's PMOS diode is degenerated by a
+minimum-length triode PMOS, so the table bends upwards, and the degeneration follows the
+transistors' corner as the ring does, which narrows the spread between the corners (section 9).
 
 .. image:: frequency_code.png
    :width: 560
@@ -481,7 +481,7 @@ The DAC is monotonic in all 30 mismatch samples of the dac bench (schematic, typ
 smallest step at 0.870 LSB. The disabled current, taken at 70 C with each corner's process and
 supply, now counts the host's reference current, which the reference diode's switch still sinks
 while en is low, so it reads 9.5 to 16.2 uA against the stretch goal of 1 uA. The energy per pulse
-at typical is 79.7 pJ, 0.4 % under the 80 pJ row. At fast_cold (92.0 pJ) and fast_hot (88.9 pJ) it
+at typical is 79.9 pJ, 0.2 % under the 80 pJ row. At fast_cold (92.2 pJ) and fast_hot (88.8 pJ) it
 is above 80 pJ, which the specification judges at typical only. The calibration logic has no
 unknown output after reset, in RTL and on the synthesised netlist (section 8).
 
@@ -501,7 +501,7 @@ within 10 dB of it.
 The following table gives the 64-pulse figures of the model (cal bench, model with parameters
 from the extracted core and the schematic blocks) beside the -10 dB band of the mean spectrum of
 the tx bench's own eight 50 Mpulse/s bursts on transistors (tx_bw10_ghz, unjudged), both from
-the CI run of commit 7f3d597.
+`signoff sim` on the tree of commit e055375.
 
 .. list-table::
    :header-rows: 1
@@ -515,57 +515,57 @@ the CI run of commit 7f3d597.
      - fast_hot
    * - Model's picked code
      - 
-     - 13
-     - 19
+     - 14
+     - 20
      - 22
-     - 10
-     - 5
+     - 11
+     - 6
    * - Centre of the -10 dB band, GHz
      - 3.7 to 4.3
-     - 3.984
-     - 3.960
-     - 3.976
-     - 4.011
-     - 4.091
+     - 3.970
+     - 3.942
+     - 3.970
+     - 4.023
+     - 4.053
    * - -10 dB bandwidth, GHz
      - at least 0.5
-     - 0.856
-     - 0.852
-     - 0.798
-     - 0.800
-     - 0.839
+     - 0.855
+     - 0.855
+     - 0.799
+     - 0.801
+     - 0.841
    * - Lower -10 dB edge, GHz
      - at least 3.1
-     - 3.556
-     - 3.534
-     - 3.577
-     - 3.611
-     - 3.672
+     - 3.542
+     - 3.515
+     - 3.571
+     - 3.623
+     - 3.633
    * - Upper -10 dB edge, GHz
      - at most 10.6
-     - 4.412
-     - 4.386
-     - 4.375
-     - 4.411
-     - 4.511
+     - 4.398
+     - 4.370
+     - 4.370
+     - 4.424
+     - 4.474
    * - Model's burst carrier, GHz
      - 
-     - 3.977
-     - 3.968
-     - 4.004
+     - 3.960
+     - 3.950
+     - 3.998
      - 4.009
-     - 4.071
+     - 4.031
    * - -10 dB band of the tx bench's 8 bursts, GHz
      - 
-     - 0.912
-     - 1.005
-     - 1.124
-     - 0.858
-     - 0.935
+     - 0.908
+     - 0.997
+     - 1.123
+     - 0.857
+     - 0.930
 
 The model's own search and the benches' searches run on the continuous table, and all pick the
 same code at every corner. The model's burst carrier lies 0.4 to 1.4 % below the transistors' (tx bench). The
-transistor bursts' band is 7 to 41 % wider than the model's, because the driver's tails switch on with
+transistor bursts' band is 6 to 41 % wider than the model's, because the driver's tails switch on with
 ring_en, before the ring's first crossing, and the step that enters the tank then is a
 precursor that the model does not carry. The 64-pulse spectrum at typical is shown below
 against the 3.1 to 10.6 GHz band.
@@ -625,9 +625,9 @@ the others only in its sign, so the mean periodogram does not depend on the reco
 7 Crossings and mismatch
 ========================
 
-The drawn core was run outside CI at four crossings and with 10 fixed-seed mismatch samples at
-each end of its range (`make core-sweeps`, core bench, extracted core, on the tree of commit
-37e6172). The following table gives its code range there.
+The drawn core was run outside CI at five crossings and with 10 fixed-seed mismatch samples at
+each end of its range (`make core-sweeps`, core bench, extracted core, signoff sim on the tree of
+commit e055375). The following table gives its code range there.
 
 .. list-table::
    :header-rows: 1
@@ -637,40 +637,45 @@ each end of its range (`make core-sweeps`, core bench, extracted core, on the tr
      - f(31), GHz
      - Largest step
    * - ff_1v7_hot (ff, 1.7 V, 70 C, high R and C, 9.5 uA)
-     - 3.341
-     - 5.436
-     - 2.38 %
+     - 3.036
+     - 5.066
+     - 2.23 %
    * - ss_1v9_cold (ss, 1.9 V, 0 C, low R and C, 10.5 uA)
-     - 2.880
-     - 4.675
-     - 2.17 %
+     - 3.031
+     - 4.891
+     - 2.24 %
+   * - ss_1v7_cold (ss, 1.7 V, 0 C, low R and C, 9.5 uA)
+     - 2.692
+     - 4.386
+     - 2.29 %
    * - ff_1v9_cold (ff, 1.9 V, 0 C, high R and C, 10.5 uA)
-     - 3.443
-     - 5.886
-     - 2.30 %
+     - 3.195
+     - 5.488
+     - 2.22 %
    * - ff_1v9_hot (ff, 1.9 V, 70 C, high R and C, 10.5 uA)
-     - 3.850
-     - 5.891
-     - 2.36 %
+     - 3.513
+     - 5.539
+     - 2.22 %
    * - fast_hot, 10 mismatch samples
-     - 3.481 to 3.709
-     - 5.591 to 5.705
-     - 2.19 to 2.33 %
+     - 3.290 to 3.758
+     - 5.444 to 5.589
+     - 2.20 to 2.36 %
    * - slow_cold, 10 mismatch samples
-     - 2.602 to 2.762
-     - 4.320 to 4.439
-     - 2.26 to 2.33 %
+     - 2.541 to 2.883
+     - 4.262 to 4.467
+     - 2.16 to 2.37 %
 
-At ff_1v9_hot fast transistors meet the poly resistor's high corner, and f(0) lies 4.1 % above
-3.7 GHz. The table still holds 4.0 GHz between codes 1 and 2. Mismatch moves the whole table by
-2.1 % (one standard deviation) at fast_hot and 0.8 % at slow_cold, so two fast_hot samples start
-0.2 % above 3.7 GHz, and every slow_cold sample ends above 4.3 GHz.
+The range rows are met at every crossing. The top of the range is lowest at ss_1v7_cold, where
+slow transistors meet the poly's low corner (2.0 % to spare), and the bottom is highest at
+fast_hot and at ff_1v9_hot, which read alike because no part of the mirror's degeneration is poly
+(5.1 % to spare). Mismatch moves the whole table by 3.7 % (one standard deviation of f(0)) at
+fast_hot and 1.5 % (f(31)) at slow_cold, so one fast_hot sample starts at 3.758 GHz, 1.6 % above
+3.7 GHz, and two slow_cold samples end at 4.262 and 4.297 GHz, under 4.3 GHz (section 10).
 
-The whole transmitter was run at the same four crossings (cal and tx benches, extracted core,
-signoff sim of sweeps/tx_crossings.toml on the tree of commit 37e6172, whose cal rows now stand in
-sweeps/prescaler_codes.toml, so that `make prescaler-codes` runs the cal and division benches
-and `make tx-crossings` the tx bench).
-The following table gives the search and the bursts there.
+The whole transmitter was run at four of the crossings (cal and tx benches, extracted core,
+signoff sim of sweeps/prescaler_codes.toml and sweeps/tx_crossings.toml on the tree of commit
+e055375; `make prescaler-codes` runs the cal and division benches and `make tx-crossings` the tx
+bench). The following table gives the search and the bursts there.
 
 .. list-table::
    :header-rows: 1
@@ -683,47 +688,57 @@ The following table gives the search and the bursts there.
      - Correlation
      - Start-up, ns
    * - ff_1v7_hot
-     - 8
+     - 14
      - 1
-     - 4.063
-     - 131.7
-     - -0.9985
+     - 4.097
+     - 129.8
+     - -0.9987
      - 0.496
    * - ss_1v9_cold
-     - 18
+     - 15
      - 1
-     - 4.017
-     - 174.6
-     - -0.9954
+     - 4.047
+     - 174.7
+     - -0.9893
      - 0.528
    * - ff_1v9_cold
-     - 7
+     - 11
      - 1
-     - 4.056
-     - 177.8
-     - -0.9985
+     - 4.045
+     - 178.9
+     - -0.9978
      - 0.401
    * - ff_1v9_hot
-     - 2
+     - 6
      - 1
-     - 4.126
-     - 155.3
-     - -0.9955
+     - 4.085
+     - 160.3
+     - -0.9966
      - 0.433
 
-At ff_1v9_hot the cal bench's table runs from 3.855 to 5.891 GHz with steps of at most 2.37 %, and
-div divides by 32 at every code. The search picks code 2, and the bursts there carry 4.126 GHz, 1.8
-% under 4.2 GHz, because at this crossing the bursts run 2.2 % faster than the continuous ring
-(4.038 GHz at code 2). At the other three crossings the cal bench reads f(0) of 3.340, 2.871 and
-3.442 GHz and f(31) of 5.430, 4.664 and 5.891 GHz, and div divides at every code at all four. The
-tx bench was not run with mismatch at the slow corners.
+At these four crossings the cal bench reads f(0) of 3.034, 3.024, 3.195 and 3.516 GHz, f(31) of
+5.062, 4.880, 5.497 and 5.539 GHz and steps of at most 2.27 %, and its search picks the codes of
+the tx bench with cal_ok high. The division bench counts 32 ring cycles a div period at every code
+at all five crossings.
 
-Division over every code was run on this cut with the cal bench's sweep, which the division
-bench now runs (`make prescaler-codes`, extracted core, commit 0ee3b5b). div holds 32 ring cycles a period at every code at
-ff_1v7_hot, ss_1v9_cold and ff_1v9_cold. In the 10 fixed-seed mismatch samples at fast_hot, five
-samples miscount at their 1 to 7 lowest codes (33 to 68 ring cycles a period) and five divide at
-every code. In each sample the search on div's count still ends with cal_ok high, on codes 4 to
-7, above the codes that miscount.
+At ss_1v7_cold the bursts hold fewer than six whole cycles. The cal bench's transistor runs there
+give a window of 2.06 ns and a first crossing 0.58 ns after ring_en rises (code 22), so a burst
+holds 12 ring crossings, and the model's record stops at its first burst, which needs 13 for the
+carrier of the last six cycles. The cal bench therefore ends without figures at this crossing,
+and the tx bench is not run there. Its sweep printed a table from 2.687 to 4.368 GHz with steps
+of at most 2.28 % and a search that ends on code 22 with cal_ok high, before the model stopped
+(section 10).
+
+In the 10 fixed-seed mismatch samples at fast_hot (signoff sim on the tree of commit e055375) the
+division bench finds 5 of 9 samples that miscount at their 1 to 7 lowest codes (34 to 66 ring
+cycles a period), and the other four divide at every code. In sample 8 the simulation of the even
+codes stalled at code 26: it reached the bench's 38-minute limit, and a second run stood at code
+26 for 9 minutes before it was stopped, so that sample has no division figure. In the other nine,
+blep_cal's search (tb/pick_code.sh) on the sample's counted table ends with cal_ok high on code 6,
+7 or 8, which divides by 32 and runs 4.00 to 4.05 GHz. The tx bench in the same samples (signoff
+sim of sweeps/mismatch.toml at fast_hot; the typical half of make mismatch was not run), whose
+search reads the continuous frequency, picks codes 4 to 8 with cal_ok high, sends 4.039 to 4.107
+GHz with no symbol error and peaks at 174 to 189 mV.
 
 The runs that follow were made on the second cut, before fast_hot became a sign-off corner and
 before the tx bench's burst run took its 10 ps time step. `make crossings` and `make mismatch` now
@@ -772,8 +787,11 @@ following table gives the main figures of each block there.
      - 0
      - 0
 
-The range rows hold at every crossing. The window at ff_1v9_cold is 0.01 ns over its
-2.2 +- 0.2 ns budget, which no row of the specification judges. The driver follows the ring up
+At ff_1v9_cold f(0) is 3.722 GHz, 0.6 % above 3.7 GHz, so that cut missed range_low there, and
+the other three crossings met the range rows. The crossing ss_1v7_cold (ss, 1.7 V, 0 C, low R and
+C) was not among these runs; the first table of this section gives its range on the current
+core. The window at ff_1v9_cold is 0.01 ns over its 2.2 +- 0.2 ns budget, which no row of the
+specification judges. The driver follows the ring up
 to about 4.5 GHz. At code 31 (4.3 to 5.7 GHz) its gate drive collapses at every crossing, so
 the top codes are not driven. The search picks 3.8 to 4.2 GHz, where the driver switches fully.
 
@@ -819,12 +837,12 @@ step at 0.891 LSB.
 ========
 
 The core (ring, DAC, starving mirror and its 40 pF of decoupling) is drawn by one Magic script,
-layout/core.tcl, and measures 283 x 161 um (45544 um2 as signoff reads it). The ring's eight
+layout/core.tcl, and measures 283 x 148 um (42004 um2 as signoff reads it). The ring's eight
 inverters stand in columns with each PMOS over its NMOS, the two stages mirrored about the
 axis of the differential pair, and the ring nodes run on metal3. The DAC's 85 units form a
-common-centroid array of 7 by 13 with a ring of dummies. The mirror's degeneration resistor is
-drawn by the kit's generator, with its guard ring, above the vdd rail over the PMOS diode, and
-the triode PMOS across it stands right of the diode's pull-up.
+common-centroid array of 7 by 13 with a ring of dummies. The triode PMOS that degenerates the
+mirror's PMOS diode stands right of the diode's pull-up, its drains on metal2 to the diode's
+source comb.
 
 .. image:: core_layout.png
    :width: 600
@@ -896,11 +914,9 @@ output is unknown after reset.
 ibias
   The host sources 10 uA within 5 % into ibias. Every bias of the macro is mirrored from it, so
   the carrier at a fixed code moves with ibias, and the calibration takes that spread out. The
-  ring's starving mirror is degenerated by a 384 ohm poly resistor with a triode PMOS across it,
-  about 190 ohm in all. The PMOS follows the transistors' corner, so the poly's own spread moves
-  the range about half as much as a resistor alone would. Where fast transistors meet
-  high-resistance poly at 70 C (ff, 1.9 V, high R and C) the code range starts at 3.85 GHz, 4.1 %
-  above 3.7 GHz, and still holds 4.0 GHz (section 7).
+  ring's starving mirror is degenerated by an 18.1/0.15 um triode PMOS of about 185 ohm at
+  typical. It follows the transistors' corner and not the poly's, so the code range at ss, 1.7 V
+  and 0 C ends within 0.1 % of the same figure at either poly corner (section 7).
 
 Decoupling
   blep_tx holds 100 pF of MIM decoupling on vdd. The benches feed vdd through 1 nH and 0.5 ohm,
@@ -933,23 +949,26 @@ met, not measured, or not built.
    * - Item
      - State
    * - Prescaler under mismatch at fast_hot
-     - In 5 of 10 fixed-seed mismatch samples at fast_hot the prescaler miscounts at the lowest
-       1 to 7 codes (33 to 68 ring cycles a period at codes 0 to 6). The search still ends with
-       cal_ok high on a code that divides, in every sample (section 7).
+     - In 5 of 9 fixed-seed mismatch samples at fast_hot the prescaler miscounts at its
+       lowest 1 to 7 codes (34 to 66 ring cycles a period). blep_cal's search on each sample's
+       counted table still ends with cal_ok high on a code that divides. The tenth sample's
+       division run stalls at code 26 and has no figure (section 7).
    * - Prescaler at 1.1 x f(31), slow_cold
-     - The prescaler divides 4.830 GHz at slow_cold, 1.103 x the extracted f(31) of 4.378 GHz, and
-       miscounts at 4.868 GHz, so the margin over 1.1 is 0.3 %. Its block bench on the schematic
+     - The prescaler divides 4.830 GHz at slow_cold and miscounts at 4.868 GHz. The cal bench's
+       f(31) there is 4.373 GHz, so 1.1 x f(31) holds by 0.4 %. Its block bench on the schematic
        core, whose f(31) is 4.488 GHz there, miscounts at its raised point of 4.992 GHz.
-   * - Code range at ff, 1.9 V, 70 C, high R and C
-     - A crossing, not a sign-off corner: the starving mirror's poly resistor at its high corner
-       with fast transistors puts f(0) at 3.850 GHz, 4.1 % above 3.7 GHz (core bench, extracted
-       core, section 7). The table still holds 4.0 GHz. The search picks code 2 with cal_ok high, and the
-       bursts carry 4.126 GHz, 1.8 % under 4.2 GHz (tx bench).
-   * - Code range under mismatch at fast_hot
-     - Two of 10 fixed-seed samples start at 3.709 GHz, 0.2 % above 3.7 GHz (core bench,
-       extracted core, section 7).
+   * - Code range under mismatch
+     - One of 10 fixed-seed samples at fast_hot starts at 3.758 GHz, 1.6 % above 3.7 GHz, and
+       two of 10 at slow_cold end at 4.262 and 4.297 GHz, under 4.3 GHz (core bench, extracted
+       core, section 7).
+   * - Bursts at ss, 1.7 V, 0 C, low R and C
+     - A crossing, not a sign-off corner: the window (2.06 ns) and the ring's late start (0.58
+       ns) leave 12 ring crossings in a burst, fewer than six whole cycles, so the carrier over
+       the last six cycles cannot be taken. The cal bench stops in its model record there, and
+       its rows at this crossing are unmeasured (section 7). The code range there covers 2.69 to
+       4.39 GHz (core bench).
    * - Energy margin
-     - 79.7 pJ at typical, 0.4 % under the 80 pJ row.
+     - 79.9 pJ at typical, 0.2 % under the 80 pJ row.
    * - Disabled current at 70 C (stretch)
      - 9.5 to 16.2 uA against at most 1 uA, since the host's reference current flows on while en
        is low. A stretch row gates nothing.

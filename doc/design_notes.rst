@@ -909,6 +909,14 @@ CI over its time with division in the cal sweep
   Fix: division at every code has its own bench, and the cal sweep and the tx search read the
   ring alone (section 13).
 
+Top of the range with slow transistors and low poly
+  Cause: the mirror's degeneration was R1 with a triode PMOS across it. With slow transistors the
+  PMOS carried the smaller share, so at ss, 1.7 V, 0 C with low R and C R1's low corner took the
+  top of the table to 4.168 GHz (extracted core), while slow_cold, at R1's high corner, reached
+  4.392 GHz.
+  Fix: a minimum-length triode PMOS alone degenerates the diode, so the poly corner no longer
+  moves the table (section 14).
+
 9 Model and calibration logic flow
 ==================================
 
@@ -1928,3 +1936,243 @@ minutes: blep.toml's spec group passed 24 of 24 items in 3039 s and its faults 3
 to 3.79, division 7.79 to 11.8 and core.toml's bench 2.6 to 4.1 CPU minutes (4.08 at tt). The
 blep.toml figures equal those of the CI run of 7f3d597, except the agreement figures above.
 
+
+
+14 Degeneration by a short PMOS alone
+=====================================
+
+14.1 The low-poly crossing at 1.7 V and 0 C
+-------------------------------------------
+
+The crossing ss, 1.7 V, 0 C with low R and C and 9.5 uA (ss_1v7_cold) differs from slow_cold only
+in the corner of R1. No run had covered it. On the extracted core of commit e92f4d2 (R1 of 384
+ohm with the 49/1 um PMOS across it) the core bench read f(31) = 4.168 GHz there, 3.1 % under 4.3
+GHz, against 4.392 GHz at slow_cold (f(0) 2.518 GHz, largest step 2.20 %). The cal bench read 2.513
+to 4.154 GHz and picked code 27 with cal_ok high. The sources see the PMOS diode's gate voltage
+plus the drop across the degeneration. With slow transistors the shunt is at its highest
+resistance (about 440 ohm at 0 C), so R1 (430 ohm at slow_cold, 324 ohm here) carries half of the
+current, and its low corner takes the drop, and with it the top codes, down by 5 %.
+
+A DC bench of a 10 um PMOS with its gate on vss and 60 mV across it (ngspice operating point at
+each corner, run outside the project and not kept) gives the following resistance in ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - slow_cold
+     - slow_hot
+     - tt
+     - fast_cold
+     - fast_hot
+     - slow_cold / fast_hot
+   * - pfet_01v8, L = 1 um
+     - 2179
+     - 2325
+     - 1903
+     - 1589
+     - 1761
+     - 1.237
+   * - pfet_01v8, L = 0.5 um
+     - 1145
+     - 1187
+     - 989
+     - 832
+     - 899
+     - 1.273
+   * - pfet_01v8, L = 0.15 um
+     - 395.7
+     - 398.2
+     - 335.4
+     - 286.5
+     - 294.1
+     - 1.345
+   * - pfet_01v8_hvt, L = 0.5 um
+     - 1309
+     - 1354
+     - 1084
+     - 888
+     - 960
+     - 1.364
+   * - R1 (high-resistance poly, 5.49 um)
+     - 430.5
+     -
+     - 383.7
+     -
+     - 335.7
+     - 1.282
+
+A short PMOS alone therefore spreads with the process at least as much as R1 and the long shunt
+did together, and it has no poly corner to cross. Its supply dependence is larger (ff_1v7_hot
+reads 328 ohm against 294 ohm at fast_hot at L = 0.15 um), but the two supply crossings had 9 %
+of range to spare.
+
+14.2 Attempts
+-------------
+
+The attempts were screened on the extracted core of commit e92f4d2 with the device lines of R1
+and M103 edited, by a copy of benches/core.sp's fixture run at codes 0, 1, 30 and 31 only
+(outside the project, not kept). The following table gives f(31) at ss_1v7_cold and slow_cold
+and f(0) at fast_hot, in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - f(31), ss_1v7_cold
+     - f(31), slow_cold
+     - f(0), fast_hot
+   * - none: R1 384 ohm, PMOS 49/1 um across it
+     - 4.168
+     - 4.392
+     - 3.622
+   * - 1: pfet_01v8 100/1 um alone
+     - 4.383
+     - 4.386
+     - 3.640
+   * - 2: the same with its gate on ibias, 200 or 300/1 um
+     - no starving
+     - no starving
+     - no starving
+   * - 3: pfet_01v8_hvt 60/0.5 um alone
+     - 4.382
+     - 4.386
+     - 3.495
+   * - 4: pfet_01v8 18/0.15 um alone
+     - 4.431
+     - 4.434
+     - 3.553
+
+Attempt 1 removes the crossing's spread but narrows the range at the locked corners, since a long
+PMOS spreads less than R1 between slow_cold and fast_hot. In attempt 2 the ibias node sits at
+0.85 to 0.87 V, so the PMOS is nearly off and the ring runs unstarved at every code (5.47 GHz at
+slow_cold). Attempts 3 and 4 widen the range at both ends. Attempt 4 is drawn, since it needs no
+high-Vt layer in the layout script. Drawn at 18.6 um it read 4.348, 4.351 and 3.476 GHz on the
+extracted core (core bench), 0.9 % lower than the screen, because the drawn device's wiring
+differs from the edited lines, and the tx bench at typical picked code 15 with 79.91 pJ. At 18.1
+um f(31) at slow_cold returns to 4.389 GHz and the search at typical lands on code 14.
+
+14.3 Fifth cut on the drawn core
+--------------------------------
+
+M103 is an 18.1/0.15 um pfet_01v8 in two fingers, gate on vss, in the place of the shunt, and R1
+and its routing are gone. The core measures 283 x 148 um (42004 um2 as signoff reads it) and
+passes DRC and LVS (signoff run of signoff/core.toml, drc and lvs only, on the tree of commit
+e055375). The following table gives the core bench on the extracted core (signoff sim of
+sweeps/core_sweeps.toml on the tree of commit e055375, which differs from the later tree only in
+the cal bench's handling of a stopped model run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - f(0), GHz
+     - f(31), GHz
+     - Largest step
+   * - tt
+     - 2.981
+     - 4.997
+     - 2.28 %
+   * - slow_hot
+     - 2.814
+     - 4.435
+     - 2.34 %
+   * - slow_cold
+     - 2.697
+     - 4.389
+     - 2.30 %
+   * - fast_cold
+     - 3.196
+     - 5.486
+     - 2.21 %
+   * - fast_hot
+     - 3.513
+     - 5.539
+     - 2.21 %
+   * - ff_1v7_hot (ff, 1.7 V, 70 C, high R and C, 9.5 uA)
+     - 3.036
+     - 5.066
+     - 2.23 %
+   * - ss_1v9_cold (ss, 1.9 V, 0 C, low R and C, 10.5 uA)
+     - 3.031
+     - 4.891
+     - 2.24 %
+   * - ss_1v7_cold (ss, 1.7 V, 0 C, low R and C, 9.5 uA)
+     - 2.692
+     - 4.386
+     - 2.29 %
+   * - ff_1v9_cold (ff, 1.9 V, 0 C, high R and C, 10.5 uA)
+     - 3.195
+     - 5.488
+     - 2.22 %
+   * - ff_1v9_hot (ff, 1.9 V, 70 C, high R and C, 10.5 uA)
+     - 3.513
+     - 5.539
+     - 2.22 %
+
+Every corner and crossing now covers 3.7 to 4.3 GHz. f(0) is at most 3.513 GHz (5.1 % to spare,
+against 2.1 % before) and f(31) at least 4.386 GHz (2.0 %), and ff_1v9_hot reads as fast_hot, since
+nothing in the degeneration follows the poly. f(31) at slow_cold stays at the 4.39 GHz of the
+fourth cut, so the prescaler's margin there does not shrink. The table at typical sits about one
+code lower against the ends, so the search at typical lands on code 14 instead of 13.
+
+The whole transmitter on the fifth cut (signoff sim of signoff/blep.toml and of the crossing
+configurations, tree of commit e055375) gives the following. The cal bench reads f(0) of at most
+3.514 GHz (fast_hot) and f(31) of at least 4.373 GHz (slow_cold), with steps of at most 2.40 %
+(slow_hot), and its search, the model's and the tx bench's pick codes 14, 20, 22, 11 and 6 at tt,
+slow_hot, slow_cold, fast_cold and fast_hot. The bursts carry 4.016, 3.966, 4.029, 4.047 and
+4.063 GHz, and the model agrees with the transistors within 0.09 to 0.30 %. The prescaler divides
+at every code at every corner (division bench), and the frequency that blep_cal counts lies 0.25 %
+under to 0.14 % over the continuous one. At the crossings ff_1v7_hot, ss_1v9_cold, ff_1v9_cold
+and ff_1v9_hot the search picks codes 14, 15, 11 and 6 with cal_ok high and the bursts carry
+4.097, 4.047, 4.045 and 4.085 GHz. The prescaler's margin at slow_cold grows a little, since f(31)
+there falls from 4.378 to 4.373 GHz on the cal bench (1.1 x f(31) is 4.810 GHz against the 4.830
+GHz that the prescaler divides).
+
+The energy per pulse at typical rises from 79.67 to 79.87 pJ, 0.2 % under the row, with the
+search at typical on code 14 instead of 13 and 322.9 uA between bursts. The energy was not split
+by block on this cut.
+
+14.4 Bursts at ss_1v7_cold
+--------------------------
+
+At ss_1v7_cold the cal bench's transistor runs give a window of 2.06 ns after a sym edge and a
+first ring crossing 0.58 ns after ring_en rises (code 22, whose half periods settle at 0.125 ns).
+A burst therefore holds 12 ring crossings, fewer than the 13 that the carrier over its last six
+cycles needs, and the model's record stops at its first burst. The cal bench then ends without
+figures, so its rows at this crossing stay unmeasured. Before the record, its sweep printed a
+table from 2.687 to 4.368 GHz with steps of at most 2.28 %, and its search ended on code 22 with
+cal_ok high. The window is set by the MIM capacitor's low corner and the ring's start by the slow
+transistors at 1.7 V and 0 C, so no change of the degeneration reaches it. It is listed in
+signoff/pending, and the tx bench is not run at this crossing.
+
+14.5 Mismatch on the fifth cut
+------------------------------
+
+In 10 fixed-seed mismatch samples at each end (make core-sweeps, tree of commit e055375) f(0) at
+fast_hot reads 3.290 to 3.758 GHz (standard deviation 0.128 GHz) and f(31) at slow_cold 4.262 to
+4.467 GHz (0.064 GHz), and every step stays at or under 2.37 %. One fast_hot sample starts above
+3.7 GHz and two slow_cold samples end under 4.3 GHz (4.262 and 4.297 GHz). On the fourth cut the
+same seeds gave 3.481 to 3.709 and 4.320 to 4.439 GHz.
+
+The seeds do not give the same draws on both cuts. ngspice draws each device's mismatch in the
+order of the netlist, and the fifth cut has lost R1 and two of M103's four fingers, so every
+device after them draws another number. To compare the two degenerations under the same draws,
+the sample decks of this run were edited to carry the fourth cut's degeneration instead (M103's
+two fingers as 24.5/1 um and R1 added at the end of the core, so that the draws of the other
+devices stay in place) and run at codes 0, 1, 30 and 31 (outside the project, not kept). With
+those draws the fourth cut's degeneration gives f(0) at fast_hot of 3.387 to 3.890 GHz, above
+the fifth cut's in every sample by 3.0 to 3.5 %, and f(31) at slow_cold of 4.260 to 4.475 GHz,
+within 0.2 % of the fifth cut's in every sample (4.260 and 4.303 GHz where the fifth cut reads
+4.262 and 4.297 GHz). The wider spread is that of the new draws, and under them the fourth cut
+misses one sample at each end. The top at slow_cold cannot be raised for sample 2 without taking
+the prescaler's margin there (section 6) under its present 0.4 %, so both misses are listed.
+
+The division bench in the 10 fast_hot samples (same tree) finds 5 of 9 samples that miscount at
+their 1 to 7 lowest codes, against 5 of 10 on the fourth cut's draws, and blep_cal's search on
+each sample's counted table (tb/pick_code.sh, outside the bench) ends with cal_ok high on code 6,
+7 or 8, which divides. In sample 8 ngspice stalled at code 26 of the even-code run, reached the
+bench's 38-minute limit, and stalled there again in a second run, which was stopped after 9
+minutes at that code; the cause was not traced. The tx bench in the same samples picks codes 4
+to 8 with cal_ok high and sends 4.039 to 4.107 GHz with no symbol error. The tx bench was not run
+with mismatch at the slow corners.

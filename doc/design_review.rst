@@ -227,12 +227,11 @@ The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4 have no row yet.
        ff, 1.9 V, 70 C the extracted core reads f(0) = 3.90 GHz, and range_low fails there.
      - high
      - fast_hot (ff, 1.9 V, 70 C, low R and C, 10.5 uA) is a locked corner of both
-       configurations. The third cut degenerates the DAC's PMOS diode with a 192 ohm poly
-       resistor, so the ring current falls hot and the table bends upwards (design notes,
-       section 11); S at code 0 falls from 1.42 to 1.32.
-     - cal and core.toml at five corners in CI: f(0) at most 3.613 GHz, f(31) at least
-       4.382 GHz on the extracted core; the five-corner a, S, R table in the design notes,
-       section 11.4.
+       configurations. The DAC's PMOS diode is degenerated, so the table bends upwards (design
+       notes, sections 11 and 14); S at code 0 falls from 1.42 to 1.31.
+     - cal and core.toml at five corners: f(0) at most 3.514 GHz, f(31) at least 4.373 GHz on
+       the extracted core (signoff sim, commit e055375); the five-corner a, S, R table in the
+       design notes, section 11.4.
    * - R17
      - range_high was met by 0.6 % with no load for the route from the ring to the driver and
        prescaler inputs.
@@ -288,8 +287,13 @@ The circuit findings M8, M9, M12, R16, R18, R20 and V2 to V4 have no row yet.
    * - M15
      - At ff, 1.9 V, 70 C, high R and C the table started at 4.114 GHz.
      - medium
-     - R1 384 ohm with a 49/1 um triode PMOS across it.
-     - make core-sweeps, prescaler-codes and tx-crossings at ff_1v9_hot.
+     - The diode's degeneration follows the transistors alone (M16).
+     - make core-sweeps, prescaler-codes and tx-crossings at ff_1v9_hot: f(0) 3.513 GHz.
+   * - M16
+     - At ss, 1.7 V, 0 C, low R and C the table ended at 4.168 GHz.
+     - medium
+     - An 18.1/0.15 um triode PMOS replaces R1 and its shunt.
+     - make core-sweeps and prescaler-codes at ss_1v7_cold: f(31) 4.386 GHz.
    * - R19
      - The benches fed ibias outside the sensed supply, so the energy and disabled figures
        missed the host's reference current.

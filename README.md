@@ -31,30 +31,29 @@ the calibration sequence and timing, the pins, the crossings and mismatch result
 and application notes. The core (ring, DAC, starving mirror and its decoupling) is drawn
 (layout/core.tcl) and passes DRC and LVS, and every blep_tx figure runs on its extracted netlist
 (capacitance only) with the other blocks on their schematics. The following table gives the state
-of every row of the specification at the five locked corners. The blep.toml rows come from
-`signoff run signoff/blep.toml` and core.toml's range_high from `signoff run signoff/core.toml`,
-both in `taskset -c 0,1 bash .ci/run` on a fresh clone of commit ed61e90 (2026-12-23, this
-machine, two cores). The logic and flow rows equal those of eee2301.
+of every row of the specification at the five locked corners. The blep.toml rows and core.toml's
+range_high come from `signoff sim` of their benches at the five corners on the tree of commit
+e055375. The logic and flow rows equal those of eee2301.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
 | function_tt, function (tx.errors) | 0 | 0 | 0 | 0 | 0 | 0 | met | tx, extracted core |
-| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.033 | 3.983 | 4.033 | 4.032 | 4.105 | met | tx, extracted core |
-| range_low (cal.f_min_ghz) | at most 3.7 GHz | 3.042 | 2.869 | 2.699 | 3.237 | 3.623 | met | cal, extracted core |
-| range_high (cal.f_max_ghz) | at least 4.3 GHz | 5.070 | 4.470 | 4.376 | 5.556 | 5.645 | met | cal, extracted core |
-| step (cal.step_max_pct) | at most 2.5 % | 2.33 | 2.41 | 2.30 | 2.27 | 2.25 | met | cal, extracted core |
-| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 5.078 | 4.485 | 4.392 | 5.560 | 5.652 | met | core, extracted |
+| carrier (tx.carrier_ghz) | 3.8 to 4.2 GHz | 4.016 | 3.966 | 4.029 | 4.047 | 4.063 | met | tx, extracted core |
+| range_low (cal.f_min_ghz) | at most 3.7 GHz | 2.976 | 2.804 | 2.690 | 3.190 | 3.514 | met | cal, extracted core |
+| range_high (cal.f_max_ghz) | at least 4.3 GHz | 4.987 | 4.422 | 4.373 | 5.481 | 5.531 | met | cal, extracted core |
+| step (cal.step_max_pct) | at most 2.5 % | 2.30 | 2.40 | 2.31 | 2.27 | 2.21 | met | cal, extracted core |
+| range_high of core.toml (core.f_max_ghz) | at least 4.3 GHz | 4.997 | 4.435 | 4.389 | 5.486 | 5.539 | met | core, extracted |
 | dac_monotonic (dac.step_min_lsb) | at least 0, 30 samples | 0.870 (worst) | | | | | met | dac, schematic |
-| startup (tx.settle_ns) | at most 1.0 ns | 0.511 | 0.621 | 0.628 | 0.406 | 0.436 | met | tx, extracted core |
-| peak (tx.peak_mv) | at least 100 mV | 162.9 | 110.6 | 125.0 | 212.6 | 185.9 | met | tx, extracted core |
-| correlation (tx.corr) | -1.0 to -0.9 | -0.9938 | -0.9949 | -0.9970 | -0.9998 | -0.9994 | met | tx, extracted core |
-| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.984 | 3.960 | 3.976 | 4.011 | 4.091 | met | cal, model |
-| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.856 | 0.852 | 0.798 | 0.800 | 0.839 | met | cal, model |
-| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.556 | 3.534 | 3.577 | 3.611 | 3.672 | met | cal, model |
-| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.412 | 4.386 | 4.375 | 4.411 | 4.511 | met | cal, model |
-| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.14 | 0.19 | 0.10 | 0.27 | met | cal, model and extracted core |
+| startup (tx.settle_ns) | at most 1.0 ns | 0.510 | 0.621 | 0.628 | 0.406 | 0.437 | met | tx, extracted core |
+| peak (tx.peak_mv) | at least 100 mV | 163.7 | 111.9 | 125.6 | 213.5 | 185.6 | met | tx, extracted core |
+| correlation (tx.corr) | -1.0 to -0.9 | -0.9972 | -0.9963 | -0.9972 | -0.9990 | -0.9995 | met | tx, extracted core |
+| spectral_centre (cal.model_centre_ghz) | 3.7 to 4.3 GHz | 3.970 | 3.942 | 3.970 | 4.023 | 4.053 | met | cal, model |
+| bandwidth (cal.model_bw10_ghz) | at least 0.5 GHz | 0.855 | 0.855 | 0.799 | 0.801 | 0.841 | met | cal, model |
+| band_low (cal.model_low_ghz) | at least 3.1 GHz | 3.542 | 3.515 | 3.571 | 3.623 | 3.633 | met | cal, model |
+| band_high (cal.model_high_ghz) | at most 10.6 GHz | 4.398 | 4.370 | 4.370 | 4.424 | 4.474 | met | cal, model |
+| model_agreement (cal.model_error_pct) | at most 1.5 % | 0.09 | 0.15 | 0.22 | 0.11 | 0.30 | met | cal, model and extracted core |
 | prescaler_codes (division.miscount_codes), own row | 0 | 0 | 0 | 0 | 0 | 0 | met | division, extracted core |
-| energy (tx.energy_pj) | at most 80 pJ, typical | 79.7 | 68.2 | 72.6 | 92.0 | 88.9 | met | tx, extracted core |
+| energy (tx.energy_pj) | at most 80 pJ, typical | 79.9 | 68.0 | 72.6 | 92.2 | 88.8 | met | tx, extracted core |
 | energy_100 (tx.energy100_pj), stretch | at most 80 pJ, typical | 72.3 | | | | | met | tx, extracted core |
 | disabled (idle.current_ua at 70 C), stretch | at most 1 uA | 10.5 | 9.54 | 9.54 | 16.2 | 16.2 | missed | idle, extracted core |
 | logic_bench (logic.failures) | 0 | 0 of 264 checks | | | | | met | logic, model, Icarus |
@@ -63,15 +62,17 @@ machine, two cores). The logic and flow rows equal those of eee2301.
 | setup_fast, hold_fast (flow) | at least 0 ns | 2.713, 0.196 | | | | | met | flow, routed blep_cal |
 | routing (flow.route_violations) | 0 | 0 | | | | | met | flow, routed blep_cal |
 
-The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.912,
-1.005, 1.124, 0.858 and 0.935 GHz at the five corners, against the model's 0.798 to 0.856 GHz
+The tx bench also prints the -10 dB band of its own bursts (tx_bw10_ghz, unjudged): 0.908,
+0.997, 1.123, 0.857 and 0.930 GHz at the five corners, against the model's 0.799 to 0.855 GHz
 (datasheet section 6). The energy and the disabled current count the host's 10 uA reference
 current, which the benches now draw from the supply they measure. While en is low the macro
 still sinks it, so the disabled current misses its stretch goal at every corner. Two rows are
-met by less than 2 %: range_high at slow_cold (4.376 GHz, 1.8 %) and energy at typical
-(79.7 pJ, 0.4 %). Outside CI the prescaler miscounts at the lowest codes in 5 of 10 mismatch
-samples at fast_hot and divides at 1.1 x f(31) at slow_cold with 0.3 % to spare (datasheet
-section 10, signoff/pending).
+met by less than 2 %: range_high at slow_cold (4.373 GHz, 1.7 %) and energy at typical
+(79.9 pJ, 0.2 %). Outside CI the prescaler miscounts at the lowest codes in 5 of 9 measured
+mismatch samples at fast_hot, the code range misses in one fast_hot and two slow_cold mismatch
+samples, the prescaler divides at 1.1 x f(31) at slow_cold with 0.4 % to spare, and at ss, 1.7 V,
+0 C with low R and C the bursts hold fewer than six whole cycles (datasheet section 10,
+signoff/pending).
 
 The following table gives the CI runs, each `bash .ci/run` on a fresh clone with a copy of
 shared beside it and an empty HOME, on this 8-core machine. The runs of 676ed58 had the same
@@ -143,8 +144,8 @@ The following table gives the make targets.
 | flow | blep_cal through the stock OpenROAD flow into build/flow, with its slack |
 | crossings | each block's shortest bench at the crossings of the ranges (outside CI) |
 | mismatch | the tx bench with 10 mismatch samples at typical and at fast_hot (outside CI) |
-| prescaler-codes | the cal bench's code range and the division bench's count of div at every code at the four crossings, and the count in 10 mismatch samples at fast_hot (outside CI) |
-| tx-crossings | the tx bench's search and bursts at the four crossings (outside CI) |
+| prescaler-codes | the cal bench's code range and search and the division bench's count of div at every code at the five crossings, and the count in 10 mismatch samples at fast_hot (outside CI) |
+| tx-crossings | the tx bench's search and bursts at four of the crossings, without ss_1v7_cold, whose bursts hold fewer than six whole cycles (outside CI) |
 | records | the model's 1024-pulse record and calibration at every corner, from the cal bench's parameters of a sign-off run (`RUN=build/signoff/blep`, outside CI) |
 
 `signoff run signoff/blep.toml` and `signoff run signoff/core.toml` run every bench at every
