@@ -265,7 +265,8 @@ cal falls at 39.8 us.
 
 The following table gives the figures of the transmitter at the five corners after calibration.
 Each comes from `signoff sim` of signoff/blep.toml at the five corners (cal, tx, division, idle
-and dac benches) on the tree of commit e055375. The last column names the bench and the netlist: "extracted
+and dac benches) on the tree of commit e055375, and `signoff run` in `taskset -c 2,3 bash .ci/run`
+on a fresh clone of commit b91cf8c gave the same figures. The last column names the bench and the netlist: "extracted
 core" means the drawn core's extracted netlist (capacitance only) with the other blocks on their
 schematics. Energy is judged at typical only, and the other corners are given for information. The
 energy and the currents count the host's reference current, which the benches draw from the supply
@@ -975,13 +976,13 @@ met, not measured, or not built.
    * - Window fault
      - The planted doubling of the window's timing capacitor is not caught. It lengthens the
        window from 2.07 to 2.78 ns at typical, because the capacitor's ramp is about 0.7 ns of
-       the window and the rest is gate delay, and the model's bandwidth stays at 0.616 GHz,
+       the window and the rest is gate delay, and the model's bandwidth stays at 0.617 GHz,
        above the 0.5 GHz row. It is kept as a listed miss in signoff/pending.
    * - Bench time
-     - CI took 89 minutes and 161 CPU minutes on 2 cores (commit ed61e90), within the 110
+     - CI took 87 minutes and 159 CPU minutes on 2 cores (commit b91cf8c), within the 110
        minutes and 200 CPU minutes allowed and over the 30 minutes aimed at. The division bench
-       takes 7.8 to 11.8 CPU minutes a corner, and core.toml's bench 4.08 at typical, over its
-       ceiling of 4 (README section 1, signoff/pending).
+       takes 8.4 to 11.7 CPU minutes a corner and has no ceiling in the plan (README section 1,
+       signoff/pending).
    * - Driver at the top codes
      - At code 31 (4.3 to 5.7 GHz) the driver's gate drive collapses at every crossing. The
        picked carrier is 3.8 to 4.2 GHz, so no row is missed.

@@ -501,9 +501,9 @@ frequency over f(31).
      - 2.41 %
      - 1.39
 
-The range rows hold at every crossing: f(0) at most 3.72 GHz, f(31) at least 4.36 GHz and every
-measured step under 2.5 %. The unstarved speed at slow_cold is 1.19 x f(31), just under the
-1.2 asked by the architecture.
+f(0) at ff_1v9_cold is 3.722 GHz, 0.6 % above 3.7 GHz, so range_low missed there. The other three
+crossings met the range rows, with f(31) at least 4.36 GHz and every measured step under 2.5 %.
+The unstarved speed at slow_cold is 1.19 x f(31), just under the 1.2 asked by the architecture.
 
 The following table gives the driver on the running core (benches/blocks/driver.sp) at codes 0,
 15 and 31: the ring frequency, the duty of the pair gates over the burst, and the peak into
@@ -2142,8 +2142,11 @@ A burst therefore holds 12 ring crossings, fewer than the 13 that the carrier ov
 cycles needs, and the model's record stops at its first burst. The cal bench then ends without
 figures, so its rows at this crossing stay unmeasured. Before the record, its sweep printed a
 table from 2.687 to 4.368 GHz with steps of at most 2.28 %, and its search ended on code 22 with
-cal_ok high. The window is set by the MIM capacitor's low corner and the ring's start by the slow
-transistors at 1.7 V and 0 C, so no change of the degeneration reaches it. It is listed in
+cal_ok high. The window's own block bench (benches/blocks/window.sp at ss_1v7_cold, schematic,
+tree of commit b91cf8c) reads 2.12 ns, inside its 2.2 +- 0.2 ns budget. In blep_tx the window is
+2.06 ns here against 2.26 ns at slow_cold, where the MIM capacitor sits at its high corner. The
+short burst comes from that window together with the ring's late first crossing with slow
+transistors at 1.7 V and 0 C, and neither depends on the degeneration. It is listed in
 signoff/pending, and the tx bench is not run at this crossing.
 
 14.5 Mismatch on the fifth cut
@@ -2165,8 +2168,10 @@ those draws the fourth cut's degeneration gives f(0) at fast_hot of 3.387 to 3.8
 the fifth cut's in every sample by 3.0 to 3.5 %, and f(31) at slow_cold of 4.260 to 4.475 GHz,
 within 0.2 % of the fifth cut's in every sample (4.260 and 4.303 GHz where the fifth cut reads
 4.262 and 4.297 GHz). The wider spread is that of the new draws, and under them the fourth cut
-misses one sample at each end. The top at slow_cold cannot be raised for sample 2 without taking
-the prescaler's margin there (section 6) under its present 0.4 %, so both misses are listed.
+misses one sample at each end. The fifth cut's top at slow_cold sits 0.1 % lower than the fourth
+cut's on this layout (4.389 against 4.393 GHz), which takes sample 2 under 4.3 GHz. An M103 near
+18.05 um would raise it by 0.1 % and bring the prescaler's margin at slow_cold from 0.4 % back to
+the fourth cut's 0.3 %; that was not run, and both misses are listed.
 
 The division bench in the 10 fast_hot samples (same tree) finds 5 of 9 samples that miscount at
 their 1 to 7 lowest codes, against 5 of 10 on the fourth cut's draws, and blep_cal's search on
@@ -2176,3 +2181,8 @@ bench's 38-minute limit, and stalled there again in a second run, which was stop
 minutes at that code; the cause was not traced. The tx bench in the same samples picks codes 4
 to 8 with cal_ok high and sends 4.039 to 4.107 GHz with no symbol error. The tx bench was not run
 with mismatch at the slow corners.
+
+`taskset -c 2,3 bash .ci/run` on a fresh clone of commit b91cf8c, whose benches equal those of
+e055375, ended with rc 0 in 5210 s and printed 158.8 CPU minutes. blep.toml's spec group passed 24
+of 24 items in 3179 s with the figures above, its faults 3 of 4 in 1441 s (window_fault, a listed
+miss), and core.toml passed. core.toml's bench took 2.57 to 3.45 CPU minutes a corner.

@@ -33,7 +33,9 @@ and application notes. The core (ring, DAC, starving mirror and its decoupling) 
 (capacitance only) with the other blocks on their schematics. The following table gives the state
 of every row of the specification at the five locked corners. The blep.toml rows and core.toml's
 range_high come from `signoff sim` of their benches at the five corners on the tree of commit
-e055375. The logic and flow rows equal those of eee2301.
+e055375, and `signoff run` in `taskset -c 2,3 bash .ci/run` on a fresh clone of commit b91cf8c
+(2026-12-24, this machine, two cores) gave the same figures. The logic and flow rows equal those
+of eee2301.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | state | bench, source |
 |---|---|---|---|---|---|---|---|---|
@@ -90,6 +92,8 @@ benches and figures as 91e44af, whose .ci/run counts its CPU time in its own she
 | `taskset -c 2-7 bash .ci/run` | 676ed58 | 6 | 4527 s (75 min) | 210 min | SIGNOFF OPEN | SIGNOFF PASS |
 | `bash .ci/run` | 03dce51 | 8 | 8088 s (135 min) | 479 min | SIGNOFF FAIL | SIGNOFF PASS |
 | `taskset -c 0,1 bash .ci/run` | ed61e90 | 2 | 5313 s (89 min) | 161 min | SIGNOFF OPEN | SIGNOFF PASS |
+| `taskset -c 0,1 bash .ci/run`, six other simulations on the other cores | b5d8fcf | 2 | 5707 s (95 min) | 169 min | SIGNOFF OPEN | SIGNOFF PASS |
+| `taskset -c 2,3 bash .ci/run` | b91cf8c | 2 | 5210 s (87 min) | 159 min | SIGNOFF OPEN | SIGNOFF PASS |
 
 On eee2301 and c8c975f, blep.toml passed 22 of 23 spec items (model_agreement fails at fast_hot
 and stands in signoff/pending) and 3 of 4 faults (window_fault, a listed miss). The runs printed
@@ -118,8 +122,13 @@ blep.toml failed. From ed61e90 the division bench counts div at every code, and 
 and the tx search read the ring alone, one simulation at a time on two cores. That run passed 24
 of 24 spec items in 3039 s and 3 of 4 faults in 1667 s (window_fault, a listed miss), and
 printed `ci: cpu 160.6 min (user 159.1, system 1.5), limit 200`. cal took 3.95 to 5.61, tx 2.86
-to 3.79, division 7.79 to 11.8 and core.toml's bench 2.6 to 4.1 CPU minutes a corner. CI still
-misses its aim of 30 minutes (signoff/pending, bench_time).
+to 3.79, division 7.79 to 11.8 and core.toml's bench 2.6 to 4.1 CPU minutes a corner. The run of
+b91cf8c, whose benches and figures equal those of e055375 (the fifth cut), passed 24 of 24 spec
+items in 3179 s and 3 of 4 faults in 1441 s (window_fault, a listed miss), and core.toml's spec
+in 569 s, and printed `ci: cpu 158.8 min (user 157.4, system 1.5), limit 200`. cal took 4.39 to
+6.24, tx 2.98 to 4.59, division 8.41 to 11.7 and core.toml's bench 2.57 to 3.45 CPU minutes a
+corner. The run of b5d8fcf, with the same benches, shared the machine with six other simulations
+and took 5707 s. CI still misses its aim of 30 minutes (signoff/pending, bench_time).
 
 ## 2 Set-up
 
